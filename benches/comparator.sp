@@ -1,0 +1,150 @@
+levelgate comparator: 1 mV decisions, kickback, preset and supply current
+* ---------------------------------------------------------------------------
+* comparator.sp    Comparator resolve time, kickback and preset
+* ---------------------------------------------------------------------------
+
+* supplies, the comparator on its own source
+vvdd  vdd  0    {vdd}
+vvddc vddc 0    {vdd}
+vcm   cm   0    {vcm}
+
+* clock, enable and reset through 50 ohm
+vclk  clks 0    pulse(0 {vdd} 200n 1n 1n 199n 400n)
+rclk  clks clk  50
+ven   ens  0    pwl(0 0 100n 0 101n {vdd})
+ren   ens  en   50
+vrst  rsts 0    pwl(0 {vdd} 1005n {vdd} 1006n 0)
+rrst  rsts rst  50
+
+xclk  vdd 0 clk en rst p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rsti rsti_b rstc rstc_b
++ levelgate_clockgen
+xbias vdd 0 en ib_ota1 ib_ota2 ib_cmp ib_smp levelgate_bias
+
+* ---------------------------------------------------------------------------
+* Input: x2 from OTA2
+* ---------------------------------------------------------------------------
+
+* Half of the differential input on each side, for the decisions at 0.8 us,
+* 1.2 us, ... 4.4 us. Each value is applied 100 ns into the p2 before its
+* decision. The two decisions under reset fight the preset.
+vdp   srcp cm   pwl(0 -0.5m 1300n -0.5m 1301n 0.5m 1700n 0.5m 1701n -0.5m
++                 2100n -0.5m 2101n 0.5m 2500n 0.5m 2501n -0.5m 2900n -0.5m
++                 2901n 155m 3300n 155m 3301n -0.5m 3700n -0.5m 3701n -155m
++                 4100n -155m 4101n 0.5m)
+vdn   srcn cm   pwl(0 0.5m 1300n 0.5m 1301n -0.5m 1700n -0.5m 1701n 0.5m
++                 2100n 0.5m 2101n -0.5m 2500n -0.5m 2501n 0.5m 2900n 0.5m
++                 2901n -155m 3300n -155m 3301n 0.5m 3700n 0.5m 3701n 155m
++                 4100n 155m 4101n -0.5m)
+
+* OTA2 output resistance, and on each output Ci2 in series with the summing
+* node, about 0.5 pF before the OTA responds
+rinp  srcp inp  5k
+rinn  srcn inn  5k
+xcip  inp  cm   cap_cmim w=18.2u l=18.2u
+xcin  inn  cm   cap_cmim w=18.2u l=18.2u
+
+xdut vddc 0 inp inn p1 p1_b ib_cmp rstc q q_b levelgate_comparator
+
+* ---------------------------------------------------------------------------
+* Loads
+* ---------------------------------------------------------------------------
+
+* switch loads on the clock generator
+xl1   p1     0  cap_cmim w=10u   l=10u
+xl1b  p1_b   0  cap_cmim w=10u   l=10u
+xl1d  p1d    0  cap_cmim w=8.1u  l=8.1u
+xl1db p1d_b  0  cap_cmim w=8.1u  l=8.1u
+xl2   p2     0  cap_cmim w=10u   l=10u
+xl2b  p2_b   0  cap_cmim w=10u   l=10u
+xl2d  p2d    0  cap_cmim w=6.3u  l=6.3u
+xl2db p2d_b  0  cap_cmim w=6.3u  l=6.3u
+xlri  rsti   0  cap_cmim w=8.1u  l=8.1u
+xlrib rsti_b 0  cap_cmim w=8.1u  l=8.1u
+xlrcb rstc_b 0  cap_cmim w=3.6u  l=3.6u
+
+* bias inputs of the other blocks
+xd1   ib_ota1 ib_ota1 vdd vdd sg13_lv_pmos w=2u l=1u
+xd2   ib_ota2 ib_ota2 vdd vdd sg13_lv_pmos w=2u l=1u
+xd4   ib_smp  ib_smp  vdd vdd sg13_lv_pmos w=0.5u l=2u
+
+* DAC drive inputs on q and q_b, not built yet: an inverter each and wire
+xqn   qd   q    0    0   sg13_lv_nmos w=0.5u l=0.13u
+xqp   qd   q    vdd  vdd sg13_lv_pmos w=1u   l=0.13u
+xqbn  qbd  q_b  0    0   sg13_lv_nmos w=0.5u l=0.13u
+xqbp  qbd  q_b  vdd  vdd sg13_lv_pmos w=1u   l=0.13u
+xwq   q    0    cap_cmim w=3.6u l=3.6u
+xwqb  q_b  0    cap_cmim w=3.6u l=3.6u
+
+.control
+* A 1 mV decision rests on about 7 mV at the latch, which the default
+* tolerance does not resolve.
+option reltol=1e-4
+save v(vdd) v(cm) v(p1) v(q) v(q_b) v(inp) v(inn) v(srcp) v(srcn) i(vvddc)
+tran 1n 4700n
+rusage totiter tranpoints loadtime
+
+let mid  = 0.5*v(vdd)[0]
+let low  = 0.1*v(vdd)[0]
+let high = 0.9*v(vdd)[0]
+
+* preset holds q high against a -1 mV input
+meas tran qpre  find v(q)   at=1350n > /dev/null
+meas tran qbpre find v(q_b) at=1350n > /dev/null
+let q_preset_ok = (qpre gt high) & (qbpre lt low)
+
+* 1 mV decisions, each one a transition of q in the expected direction
+let found   = 0
+let resolve = 0
+foreach start 1950n 2750n 3550n
+  meas tran tq trig v(p1) val=$&mid fall=1 td=$start targ v(q) val=$&mid fall=1 td=$start > /dev/null
+  let found   = found + (tq gt 0)
+  let resolve = max(resolve, tq)
+  unlet tq
+end
+foreach start 1550n 2350n 4350n
+  meas tran tq trig v(p1) val=$&mid fall=1 td=$start targ v(q) val=$&mid rise=1 td=$start > /dev/null
+  let found   = found + (tq gt 0)
+  let resolve = max(resolve, tq)
+  unlet tq
+end
+
+* every decision after the release, q read 150 ns after p1 falls
+let right = 0
+foreach sample 2150n 2950n 3750n 4150n
+  meas tran qs find v(q) at=$sample > /dev/null
+  let right = right + (qs lt low)
+  unlet qs
+end
+foreach sample 1750n 2550n 3350n 4550n
+  meas tran qs find v(q) at=$sample > /dev/null
+  let right = right + (qs gt high)
+  unlet qs
+end
+
+* kickback on x2 and on each side, away from the input steps at 100 ns into
+* each period
+let phase = time - 400n*floor(time/400n)
+let quiet = (time gt 1500n) & ((phase lt 95n) | (phase gt 150n))
+let kickp = vecmax(abs(v(inp) - v(srcp))*quiet)
+let kickn = vecmax(abs(v(inn) - v(srcn))*quiet)
+let kickd = vecmax(abs(v(inp) - v(inn) - v(srcp) + v(srcn))*quiet)
+
+meas tran iavg avg i(vvddc) from=1600n to=4400n > /dev/null
+
+let decisions_ok     = right eq 8
+let kickback_mv      = 1e3*kickd
+let kickback_side_mv = 1e3*max(kickp, kickn)
+let idd_ua           = -1e6*iavg
+
+if found = 6
+  let resolve_ns = 1e9*resolve
+  echo resolve_ns = $&resolve_ns
+end
+echo decisions_ok = $&decisions_ok
+echo kickback_mv = $&kickback_mv
+echo kickback_side_mv = $&kickback_side_mv
+echo q_preset_ok = $&q_preset_ok
+echo idd_ua = $&idd_ua
+.endc
+
+.end

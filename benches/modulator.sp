@@ -1,0 +1,60 @@
+levelgate modulator on transistors at a DC input
+* ---------------------------------------------------------------------------
+* modulator.sp    Whole modulator at a DC input, bitstream and power
+* ---------------------------------------------------------------------------
+* en rises at 10 ns, rst is held for 16 clocks and falls 20 ns after the
+* 17th clk rising edge, as the controller will do it. The post script reads
+* dout at the 256 rising edges of clk that follow.
+
+.include circuits/levelgate_integrator1.spice
+.include circuits/levelgate_integrator2.spice
+.include circuits/levelgate_modulator.spice
+
+* ---------------------------------------------------------------------------
+* Supply, references and input
+* ---------------------------------------------------------------------------
+vdd    vdd   0     {vdd}
+vcms   vcms  0     {vcm}
+rcm    vcms  vcm   50
+vrps   vrps  0     {vcm + 0.3}
+rrp    vrps  vrefp 50
+vrns   vrns  0     {vcm - 0.3}
+rrn    vrns  vrefn 50
+* dc is of full scale, 0.6 V differential
+vinps  vinps 0     {vcm + 0.3 * dc}
+rinp   vinps vinp  50
+vinns  vinns 0     {vcm - 0.3 * dc}
+rinn   vinns vinn  50
+
+* ---------------------------------------------------------------------------
+* Clock and control
+* ---------------------------------------------------------------------------
+vclks  clks  0     pulse(0 {vdd} 100n 1n 1n 199n 400n)
+rclk   clks  clk   50
+vens   ens   0     pulse(0 {vdd} 10n 1n 1n 1 2)
+ren    ens   en    50
+vrsts  rsts  0     pulse({vdd} 0 6520n 1n 1n 1 2)
+rrst   rsts  rst   50
+
+* ---------------------------------------------------------------------------
+* Modulator and the register that reads dout
+* ---------------------------------------------------------------------------
+xdut   vdd 0 vinp vinn vrefp vrefn vcm clk en rst dout levelgate_modulator
+cdout  dout  0     20f
+
+* Between p2d falling and p1 rising both plates of Cs1, Cs2, Cdac2 and Cg
+* float on switch junctions alone, and the transient stalls there with a
+* timestep of 1e-21 s. 100 pA per volt to ground at every node removes it.
+.option rshunt=1e10
+
+.tran 2n 109u
+.save v(clk) v(rst) v(dout) i(vdd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage totiter tranpoints loadtime
+wrdata modulator_trace.txt v(clk) v(rst) v(dout) i(vdd)
+.endc
+.end

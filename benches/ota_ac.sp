@@ -1,0 +1,446 @@
+OTA differential DC gain on both integrator loads
+
+* ---------------------------------------------------------------------------
+* ota_ac.sp    Differential DC gain of levelgate_ota
+* ---------------------------------------------------------------------------
+
+* The gain is taken at 1 kHz from the OTA pins, in both phases of both
+* integrators, and in the integrating phase of stage 1 with its outputs
+* held at vcm +- 0.25 V, the edge of the swing.
+
+.subckt tg a b on off vdd vss
+xn     a on  b vss sg13_lv_nmos w=4u l=0.3u
+xp     a off b vdd sg13_lv_pmos w=8u l=0.3u ng=2
+.ends tg
+
+.subckt tgs a b on off vdd vss
+xn     a on  b vss sg13_lv_nmos w=0.5u l=0.3u
+xp     a off b vdd sg13_lv_pmos w=1u l=0.3u
+.ends tgs
+
+* stand-in for the compensated sampling switch, about 2 kohm at vcm
+.subckt tgin a b on off vdd vss
+xn     a on  b vss sg13_lv_nmos w=8u l=0.3u ng=2
+xp     a off b vdd sg13_lv_pmos w=8u l=0.13u ng=2
+.ends tgin
+
+* ---------------------------------------------------------------------------
+* Supplies, references, input
+* ---------------------------------------------------------------------------
+
+vsup   vdd    0      {vdd}
+vcms   vcm_s  0      {vcm}
+rcm    vcm_s  vcm    50
+vrps   vrp_s  0      {vcm+0.3}
+rrp    vrp_s  vrefp  50
+vrns   vrn_s  0      {vcm-0.3}
+rrn    vrn_s  vrefn  50
+vips   vip_s  0      {vcm+0.05}
+rip    vip_s  vinp   50
+vins   vin_s  0      {vcm-0.05}
+rin    vin_s  vinn   50
+vens   en_s   0      {vdd}
+ren    en_s   en     50
+
+* ---------------------------------------------------------------------------
+* Bias
+* ---------------------------------------------------------------------------
+
+xbias  vdd 0 en ib1 ib2 ibc ibs levelgate_bias
+* comparator and sampler inputs stood in by their diode loads
+xlbc   ibc ibc vdd vdd sg13_lv_pmos w=2u l=1u
+xlbs   ibs ibs vdd vdd sg13_lv_pmos w=0.5u l=1u
+
+* ---------------------------------------------------------------------------
+* Clocks
+* ---------------------------------------------------------------------------
+
+* the run starts in p1, where every capacitor plate has a DC path
+vclks  clk_s  0      dc {vdd} pulse({vdd} 0 200n 1n 1n 199n 400n)
+rclk   clk_s  clk    50
+vrsts  rst_s  0      dc {vdd} pwl(0 {vdd} 2402n {vdd} 2403n 0)
+rrst   rst_s  rst    50
+xclk   vdd 0 clk en rst p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rsti rsti_b rstc rstc_b
++ levelgate_clockgen
+
+* The DAC drive (p2d and q) of the modulator is not in these benches, so
+* its four lines come from pulse sources inside p2d, with q alternating.
+vdps   dp_s   0      dc 0     pulse(0 {vdd} 215n 1n 1n 180n 800n)
+vdpbs  dpb_s  0      dc {vdd} pulse({vdd} 0 215n 1n 1n 180n 800n)
+vdns   dn_s   0      dc 0     pulse(0 {vdd} 615n 1n 1n 180n 800n)
+vdnbs  dnb_s  0      dc {vdd} pulse({vdd} 0 615n 1n 1n 180n 800n)
+rdp    dp_s   dacp   50
+rdpb   dpb_s  dacp_b 50
+rdn    dn_s   dacn   50
+rdnb   dnb_s  dacn_b 50
+
+* ---------------------------------------------------------------------------
+* Stage 1, as levelgate_integrator1 without its sampler
+* ---------------------------------------------------------------------------
+
+xota1  vdd 0 s1n s1p x1p x1n vcm ib1 en rsti p1 p1_b p2 p2_b levelgate_ota
+* AC test current into the summing nodes
+iz1p   0 s1p dc 0 ac 0
+iz1n   0 s1n dc 0 ac 0 180
+
+* Cs1 with the sampling switch stand-in
+xcs1p  t1p b1p cap_cmim w=25.8u l=25.8u
+xcs1n  t1n b1n cap_cmim w=25.8u l=25.8u
+xs1ip  t1p vinp p1d p1d_b vdd 0 tgin
+xs1in  t1n vinn p1d p1d_b vdd 0 tgin
+
+* bottom plates
+xb1vp  b1p p1 vcm 0   sg13_lv_nmos w=16u l=0.3u ng=4
+xb1vn  b1n p1 vcm 0   sg13_lv_nmos w=16u l=0.3u ng=4
+xb1sp  b1p p2 s1p 0   sg13_lv_nmos w=16u l=0.3u ng=4
+xb1sn  b1n p2 s1n 0   sg13_lv_nmos w=16u l=0.3u ng=4
+
+* DAC on the top plates
+xd1pp  t1p dacp_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xd1pn  t1p dacn   vrefn 0   sg13_lv_nmos w=4u l=0.13u
+xd1nn  t1n dacp   vrefn 0   sg13_lv_nmos w=4u l=0.13u
+xd1np  t1n dacn_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+
+* Ci1 and reset
+xci1p  x1p s1p cap_cmim w=51.6u l=51.6u
+xci1n  x1n s1n cap_cmim w=51.6u l=51.6u
+xr1p   x1p rsti s1p 0 sg13_lv_nmos w=4u l=0.3u
+xr1n   x1n rsti s1n 0 sg13_lv_nmos w=4u l=0.3u
+
+* resonator capacitor, x2 of each side into the other summing node
+xcgp   gtp gbp cap_cmim w=2.06u l=2.06u
+xcgn   gtn gbn cap_cmim w=2.06u l=2.06u
+xgtp   gtp x2p p1 p1_b vdd 0 tgs
+xgtn   gtn x2n p1 p1_b vdd 0 tgs
+xgbpv  gbp p1 vcm 0 sg13_lv_nmos w=0.5u l=0.3u
+xgbnv  gbn p1 vcm 0 sg13_lv_nmos w=0.5u l=0.3u
+xgtpv  gtp p2 vcm 0 sg13_lv_nmos w=0.5u l=0.3u
+xgtnv  gtn p2 vcm 0 sg13_lv_nmos w=0.5u l=0.3u
+xgbps  gbp p2 s1n 0 sg13_lv_nmos w=0.5u l=0.3u
+xgbns  gbn p2 s1p 0 sg13_lv_nmos w=0.5u l=0.3u
+
+* wire estimates
+cw1sp  s1p 0 5f
+cw1sn  s1n 0 5f
+cw1op  x1p 0 10f
+cw1on  x1n 0 10f
+
+* ---------------------------------------------------------------------------
+* Stage 2, as levelgate_integrator2
+* ---------------------------------------------------------------------------
+
+xota2  vdd 0 s2n s2p x2p x2n vcm ib2 en rsti p1 p1_b p2 p2_b levelgate_ota
+* AC test current into the summing nodes
+iz2p   0 s2p dc 0 ac 0
+iz2n   0 s2n dc 0 ac 0 180
+
+* Cs2 samples x1
+xcs2p  t2p b2p cap_cmim w=18.2u l=18.2u
+xcs2n  t2n b2n cap_cmim w=18.2u l=18.2u
+xt2p   t2p x1p p1d p1d_b vdd 0 tg
+xt2n   t2n x1n p1d p1d_b vdd 0 tg
+xt2pv  t2p p2d vcm 0 sg13_lv_nmos w=8u l=0.3u ng=2
+xt2nv  t2n p2d vcm 0 sg13_lv_nmos w=8u l=0.3u ng=2
+
+* Cdac2 on the same bottom plates
+xcd2p  h2p b2p cap_cmim w=12.86u l=12.86u
+xcd2n  h2n b2n cap_cmim w=12.86u l=12.86u
+xh2pv  h2p p1 vcm 0 sg13_lv_nmos w=4u l=0.3u
+xh2nv  h2n p1 vcm 0 sg13_lv_nmos w=4u l=0.3u
+xh2pp  h2p dacp_b vrefp vdd sg13_lv_pmos w=2u l=0.13u
+xh2pn  h2p dacn   vrefn 0   sg13_lv_nmos w=1u l=0.13u
+xh2nn  h2n dacp   vrefn 0   sg13_lv_nmos w=1u l=0.13u
+xh2np  h2n dacn_b vrefp vdd sg13_lv_pmos w=2u l=0.13u
+
+* bottom plates
+xb2vp  b2p p1 vcm 0 sg13_lv_nmos w=8u l=0.3u ng=2
+xb2vn  b2n p1 vcm 0 sg13_lv_nmos w=8u l=0.3u ng=2
+xb2sp  b2p p2 s2p 0 sg13_lv_nmos w=8u l=0.3u ng=2
+xb2sn  b2n p2 s2n 0 sg13_lv_nmos w=8u l=0.3u ng=2
+
+* Ci2 and reset
+xci2p  x2p s2p cap_cmim w=25.77u l=25.77u
+xci2n  x2n s2n cap_cmim w=25.77u l=25.77u
+xr2p   x2p rsti s2p 0 sg13_lv_nmos w=2u l=0.3u
+xr2n   x2n rsti s2n 0 sg13_lv_nmos w=2u l=0.3u
+
+* comparator preamplifier gates, about 20 fF each
+xcmpp  0 x2p 0 0 sg13_lv_nmos w=3u l=0.5u
+xcmpn  0 x2n 0 0 sg13_lv_nmos w=3u l=0.5u
+
+* wire estimates
+cw2sp  s2p 0 5f
+cw2sn  s2n 0 5f
+cw2op  x2p 0 10f
+cw2on  x2n 0 10f
+
+* ---------------------------------------------------------------------------
+* DC holds
+* ---------------------------------------------------------------------------
+
+* 1 GH paths hold the nodes that have no DC path and open above a few Hz.
+* Their series resistors stay at 1 Tohm through the transient, so the
+* inductors start with no current, and drop to 1 ohm for the AC runs.
+lh1p   s1p  m1p  1G
+lh1n   s1n  m1n  1G
+lh2p   s2p  m2p  1G
+lh2n   s2n  m2n  1G
+lhc1   xota1.cmfb mc1 1G
+lhc2   xota2.cmfb mc2 1G
+rh1p   m1p  h1p  1e12
+rh1n   m1n  h1n  1e12
+rh2p   m2p  h2p_ 1e12
+rh2n   m2n  h2n_ 1e12
+rhc1   mc1  hc1  1e12
+rhc2   mc2  hc2  1e12
+vh1p   h1p  0    {vcm}
+vh1n   h1n  0    {vcm}
+vh2p   h2p_ 0    {vcm}
+vh2n   h2n_ 0    {vcm}
+vhc1   hc1  0    {0.5*vcm}
+vhc2   hc2  0    {0.5*vcm}
+
+* The operating point of the self-biased reference needs source stepping
+* on every AC run unless its two gate nodes are held as well.
+lhbn   xbias.ng mbn 1G
+lhbp   xbias.pg mbp 1G
+rhbn   mbn  hbn  1e12
+rhbp   mbp  hbp  1e12
+vhbn   hbn  0    {0.5*vcm}
+vhbp   hbp  0    {vdd-0.5}
+
+* The clock lines and the resets are held at their static levels for the
+* AC runs as well. Without them the operating point at ss, with the clock
+* generator and the reference both in it, falls back to a transient start
+* where the inductors do not hold.
+lqp1     p1     mqp1     1G
+lqp1d    p1d    mqp1d    1G
+lqp2_b   p2_b   mqp2_b   1G
+lqp2d_b  p2d_b  mqp2d_b  1G
+lqp1_b   p1_b   mqp1_b   1G
+lqp1d_b  p1d_b  mqp1d_b  1G
+lqp2     p2     mqp2     1G
+lqp2d    p2d    mqp2d    1G
+lqrsti   rsti   mqrsti   1G
+lqrsti_b rsti_b mqrsti_b 1G
+rqp1     mqp1     hqa   1e12
+rqp1d    mqp1d    hqa   1e12
+rqp2_b   mqp2_b   hqa   1e12
+rqp2d_b  mqp2d_b  hqa   1e12
+rqp1_b   mqp1_b   hqb   1e12
+rqp1d_b  mqp1d_b  hqb   1e12
+rqp2     mqp2     hqb   1e12
+rqp2d    mqp2d    hqb   1e12
+rqrsti   mqrsti   hqr   1e12
+rqrsti_b mqrsti_b hqrb  1e12
+vhqa   hqa  0    {vdd}
+vhqb   hqb  0    0
+vhqr   hqr  0    {vdd}
+vhqrb  hqrb 0    0
+
+* stage-1 output holds for the edge of the swing, off until then
+lo1p   x1p  mo1p 1G
+lo1n   x1n  mo1n 1G
+ro1p   mo1p ho1p 1e12
+ro1n   mo1n ho1n 1e12
+vo1p   ho1p 0    {vcm}
+vo1n   ho1n 0    {vcm}
+
+.control
+save v(vdd) v(vcm) v(s1p) v(s1n) v(s2p) v(s2n) v(x1p) v(x1n) v(x2p) v(x2n)
++ v(xota1.cmfb) v(xota2.cmfb) v(xbias.ng) v(xbias.pg)
+tran 2n 3200n 0 2n
+rusage totiter tranpoints loadtime
+let vdd_v = v(vdd)[0]
+set vdd_v = "$&vdd_v"
+let vcm_v = v(vcm)[0]
+set vcm_v = "$&vcm_v"
+
+* settled values at the ends of p1 and p2 of the last cycle
+meas tran settled_bias_ng_p1 find v(xbias.ng) at=2995n
+set bias_ng_p1 = "$&settled_bias_ng_p1"
+meas tran settled_bias_pg_p1 find v(xbias.pg) at=2995n
+set bias_pg_p1 = "$&settled_bias_pg_p1"
+meas tran settled_s1p_p1 find v(s1p) at=2995n
+set s1p_p1 = "$&settled_s1p_p1"
+meas tran settled_s1n_p1 find v(s1n) at=2995n
+set s1n_p1 = "$&settled_s1n_p1"
+meas tran settled_s2p_p1 find v(s2p) at=2995n
+set s2p_p1 = "$&settled_s2p_p1"
+meas tran settled_s2n_p1 find v(s2n) at=2995n
+set s2n_p1 = "$&settled_s2n_p1"
+meas tran settled_cmfb1_p1 find v(xota1.cmfb) at=2995n
+set cmfb1_p1 = "$&settled_cmfb1_p1"
+meas tran settled_cmfb2_p1 find v(xota2.cmfb) at=2995n
+set cmfb2_p1 = "$&settled_cmfb2_p1"
+meas tran settled_x1p_p1 find v(x1p) at=2995n
+set x1p_p1 = "$&settled_x1p_p1"
+meas tran settled_x1n_p1 find v(x1n) at=2995n
+set x1n_p1 = "$&settled_x1n_p1"
+meas tran settled_x2p_p1 find v(x2p) at=2995n
+set x2p_p1 = "$&settled_x2p_p1"
+meas tran settled_x2n_p1 find v(x2n) at=2995n
+set x2n_p1 = "$&settled_x2n_p1"
+meas tran settled_bias_ng_p2 find v(xbias.ng) at=3195n
+set bias_ng_p2 = "$&settled_bias_ng_p2"
+meas tran settled_bias_pg_p2 find v(xbias.pg) at=3195n
+set bias_pg_p2 = "$&settled_bias_pg_p2"
+meas tran settled_s1p_p2 find v(s1p) at=3195n
+set s1p_p2 = "$&settled_s1p_p2"
+meas tran settled_s1n_p2 find v(s1n) at=3195n
+set s1n_p2 = "$&settled_s1n_p2"
+meas tran settled_s2p_p2 find v(s2p) at=3195n
+set s2p_p2 = "$&settled_s2p_p2"
+meas tran settled_s2n_p2 find v(s2n) at=3195n
+set s2n_p2 = "$&settled_s2n_p2"
+meas tran settled_cmfb1_p2 find v(xota1.cmfb) at=3195n
+set cmfb1_p2 = "$&settled_cmfb1_p2"
+meas tran settled_cmfb2_p2 find v(xota2.cmfb) at=3195n
+set cmfb2_p2 = "$&settled_cmfb2_p2"
+meas tran settled_x1p_p2 find v(x1p) at=3195n
+set x1p_p2 = "$&settled_x1p_p2"
+meas tran settled_x1n_p2 find v(x1n) at=3195n
+set x1n_p2 = "$&settled_x1n_p2"
+meas tran settled_x2p_p2 find v(x2p) at=3195n
+set x2p_p2 = "$&settled_x2p_p2"
+meas tran settled_x2n_p2 find v(x2n) at=3195n
+set x2n_p2 = "$&settled_x2n_p2"
+
+alter rh1p 1
+alter rh1n 1
+alter rh2p 1
+alter rh2n 1
+alter rhc1 1
+alter rhc2 1
+alter rhbn 1
+alter rhbp 1
+alter rqp1 1
+alter rqp1d 1
+alter rqp2_b 1
+alter rqp2d_b 1
+alter rqp1_b 1
+alter rqp1d_b 1
+alter rqp2 1
+alter rqp2d 1
+alter rqrsti 1
+alter rqrsti_b 1
+alter vrsts dc = 0
+alter vhqr  dc = 0
+alter vhqrb dc = $vdd_v
+alter @iz1p[acmag] = 1u
+alter @iz1n[acmag] = 1u
+alter @iz2p[acmag] = 1u
+alter @iz2n[acmag] = 1u
+
+foreach phase 1 2
+
+  * static phase and holds
+  if $phase = 1
+    alter vclks dc = $vdd_v
+    alter vhqa  dc = $vdd_v
+    alter vhqb  dc = 0
+    alter vdps  dc = 0
+    alter vdpbs dc = $vdd_v
+    alter vhbn  dc = $bias_ng_p1
+    alter vhbp  dc = $bias_pg_p1
+    alter vh1p  dc = $s1p_p1
+    alter vh1n  dc = $s1n_p1
+    alter vh2p  dc = $s2p_p1
+    alter vh2n  dc = $s2n_p1
+    alter vhc1  dc = $cmfb1_p1
+    alter vhc2  dc = $cmfb2_p1
+    op
+    let held = v(xbias.ng)
+    echo "held_bias_ng_p1 = $&held"
+    let held = v(xbias.pg)
+    echo "held_bias_pg_p1 = $&held"
+    let held = v(s1p)
+    echo "held_s1p_p1 = $&held"
+    let held = v(s1n)
+    echo "held_s1n_p1 = $&held"
+    let held = v(s2p)
+    echo "held_s2p_p1 = $&held"
+    let held = v(s2n)
+    echo "held_s2n_p1 = $&held"
+    let held = v(xota1.cmfb)
+    echo "held_cmfb1_p1 = $&held"
+    let held = v(xota2.cmfb)
+    echo "held_cmfb2_p1 = $&held"
+    let held = v(x1p)
+    echo "held_x1p_p1 = $&held"
+    let held = v(x1n)
+    echo "held_x1n_p1 = $&held"
+    let held = v(x2p)
+    echo "held_x2p_p1 = $&held"
+    let held = v(x2n)
+    echo "held_x2n_p1 = $&held"
+  else
+    alter vclks dc = 0
+    alter vhqa  dc = 0
+    alter vhqb  dc = $vdd_v
+    alter vdps  dc = $vdd_v
+    alter vdpbs dc = 0
+    alter vhbn  dc = $bias_ng_p2
+    alter vhbp  dc = $bias_pg_p2
+    alter vh1p  dc = $s1p_p2
+    alter vh1n  dc = $s1n_p2
+    alter vh2p  dc = $s2p_p2
+    alter vh2n  dc = $s2n_p2
+    alter vhc1  dc = $cmfb1_p2
+    alter vhc2  dc = $cmfb2_p2
+    op
+    let held = v(xbias.ng)
+    echo "held_bias_ng_p2 = $&held"
+    let held = v(xbias.pg)
+    echo "held_bias_pg_p2 = $&held"
+    let held = v(s1p)
+    echo "held_s1p_p2 = $&held"
+    let held = v(s1n)
+    echo "held_s1n_p2 = $&held"
+    let held = v(s2p)
+    echo "held_s2p_p2 = $&held"
+    let held = v(s2n)
+    echo "held_s2n_p2 = $&held"
+    let held = v(xota1.cmfb)
+    echo "held_cmfb1_p2 = $&held"
+    let held = v(xota2.cmfb)
+    echo "held_cmfb2_p2 = $&held"
+    let held = v(x1p)
+    echo "held_x1p_p2 = $&held"
+    let held = v(x1n)
+    echo "held_x1n_p2 = $&held"
+    let held = v(x2p)
+    echo "held_x2p_p2 = $&held"
+    let held = v(x2n)
+    echo "held_x2n_p2 = $&held"
+  end
+
+  * open-loop gain at the OTA pins, well below the first pole
+  ac lin 1 1k 1k
+  let gain1 = db((v(x1p) - v(x1n)) / (v(s1n) - v(s1p)))
+  let gain2 = db((v(x2p) - v(x2n)) / (v(s2n) - v(s2p)))
+  echo "dc_gain_db = $&gain1"
+  echo "dc_gain_db = $&gain2"
+
+end
+
+* stage 1 in p2 with its outputs held at the edge of the swing, both ways
+alter ro1p 1
+alter ro1n 1
+foreach sign 1 -1
+  let vop = $vcm_v + $sign * 0.25
+  let von = $vcm_v - $sign * 0.25
+  alter vo1p dc = $&vop
+  alter vo1n dc = $&von
+  op
+  let held = v(x1p)
+  echo "held_x1p_swing = $&held"
+  let held = v(x1n)
+  echo "held_x1n_swing = $&held"
+  ac lin 1 1k 1k
+  let gain1 = db((v(x1p) - v(x1n)) / (v(s1n) - v(s1p)))
+  echo "dc_gain_db = $&gain1"
+end
+.endc
+
+.end

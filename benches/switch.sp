@@ -1,0 +1,167 @@
+levelgate switch bench: compensated sampler into Cs1, 128 coherent samples
+* ---------------------------------------------------------------------------
+* switch.sp    Sampled THD of the compensated switch pair
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Supplies and references
+* ---------------------------------------------------------------------------
+vsup   vdd 0 {vdd}
+vgnd   vss 0 0
+vcmsrc vcms 0 {vcm}
+rcm    vcms vcm 50
+
+* ---------------------------------------------------------------------------
+* Control
+* ---------------------------------------------------------------------------
+* en rises at 10 ns, clk 10 ns later.
+ven    ens  0 pulse(0 {vdd} 10n 1n 1n 1 2)
+ren    ens  en 50
+vrst   rsts 0 0
+rrst   rsts rst 50
+vclk   clks 0 pulse(0 {vdd} 20n 1n 1n 199n 400n)
+rclk   clks clk 50
+
+xclk vdd vss clk en rst p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rsti rsti_b rstc rstc_b
++ levelgate_clockgen
+
+* ---------------------------------------------------------------------------
+* Bias
+* ---------------------------------------------------------------------------
+* ib_smp is sunk by the bench: with levelgate_bias in the deck the run takes
+* about 125 s of CPU at the reltol that the record needs, over its 2 minutes.
+iismp  ibs 0 0.5u
+rismp  ibias ibs 50
+
+* ---------------------------------------------------------------------------
+* Input, 0.6 Vpp differential at fs / 128
+* ---------------------------------------------------------------------------
+* The phase puts the peak of vinp in the RON probe after the record.
+vinps  vinps 0 sin({vcm}  0.15 19.53125k 0 0 57.9)
+rinp   vinps vinp 50
+vinns  vinns 0 sin({vcm} -0.15 19.53125k 0 0 57.9)
+rinn   vinns vinn 50
+
+* ---------------------------------------------------------------------------
+* Device under test
+* ---------------------------------------------------------------------------
+xdut vdd vss en vinp vinn p1 p2 p1d p1d_b ibias topp topn botp botn levelgate_sampler
+
+* ---------------------------------------------------------------------------
+* Integrator 1 switches as load
+* ---------------------------------------------------------------------------
+* Until the integrator exists its switches are placed here. The 4 pF
+* summing node stands in for Ci1 and is returned to vcm in p1, so each
+* cycle empties Cs1 as the integrator does.
+
+* bottom plates to vcm in p1
+xbvp   botp p1 vcm vss sg13_lv_nmos w=10u l=0.13u
+xbvn   botn p1 vcm vss sg13_lv_nmos w=10u l=0.13u
+
+* bottom plates to the summing nodes in p2
+xbsp   botp p2 sump vss sg13_lv_nmos w=10u l=0.13u
+xbsn   botn p2 sumn vss sg13_lv_nmos w=10u l=0.13u
+xcip   sump vss cap_cmim w=51.58u l=51.58u
+xcin   sumn vss cap_cmim w=51.58u l=51.58u
+xrsp   sump p1 vcm vss sg13_lv_nmos w=4u l=0.13u
+xrsn   sumn p1 vcm vss sg13_lv_nmos w=4u l=0.13u
+
+* top plates to vcm in p2d, as the DAC switch with q fixed
+xtnp   topp p2d   vcm vss sg13_lv_nmos w=4u l=0.13u
+xtpp   topp p2d_b vcm vdd sg13_lv_pmos w=8u l=0.13u
+xtnn   topn p2d   vcm vss sg13_lv_nmos w=4u l=0.13u
+xtpn   topn p2d_b vcm vdd sg13_lv_pmos w=8u l=0.13u
+
+* ---------------------------------------------------------------------------
+* RON probe
+* ---------------------------------------------------------------------------
+* 1 uA into each top plate late in p1 of cycle 139, where vinp peaks and
+* vinn is at its low. RON is the step of the drop across SW, a few mV so SW
+* stays in its linear region.
+iprbp  0 prbp pulse(0 1u 55720n 1n 1n 80n 1)
+rprbp  prbp topp 50
+iprbn  0 prbn pulse(0 1u 55720n 1n 1n 80n 1)
+rprbn  prbn topn 50
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+* At the default abstol of 1 pA the run stops with a timestep too small at
+* node vcm at some corners and mismatch samples, and 100 pA clears it. The
+* default reltol leaves about -90 dB of numerical noise on the held charge
+* of mismatch samples.
+.options reltol=5e-4 abstol=1e-10
+.tran 8n 55.9u
+
+.control
+save v(vdd) v(p2) v(topp) v(botp) v(topn) v(botn) v(vinp) v(vinn) v(xdut.vdbl)
+run
+rusage totiter tranpoints loadtime
+
+* 10 cycles for the doubler, then 128 samples, each taken as
+* p2 starts to rise, after p1d has fallen
+let held   = (v(topp) - v(botp)) - (v(topn) - v(botn))
+let level  = 0.1 * v(vdd)[0]
+let record = vector(128)
+let missed = 0
+let lowest = 1e9
+let k = 0
+while k < 128
+  let edge = k + 11
+  let tsample = -1
+  meas tran tsample when v(p2)=$&level rise=$&edge > /dev/null
+  if tsample < 0
+    let missed = missed + 1
+  else
+    let sample = 1e9
+    let vdbl = 1e9
+    meas tran sample find held at=$&tsample > /dev/null
+    meas tran vdbl find v(xdut.vdbl) at=$&tsample > /dev/null
+    if sample > 1e8
+      let missed = missed + 1
+    end
+    let record[k] = sample
+    if vdbl < lowest
+      let lowest = vdbl
+    end
+  end
+  let k = k + 1
+end
+
+if missed = 0
+  let sample = record[0]
+  echo "$&sample" > switch_samples.txt
+  let k = 1
+  while k < 128
+    let sample = record[k]
+    echo "$&sample" >> switch_samples.txt
+    let k = k + 1
+  end
+  echo vdbl_min_v = "$&lowest"
+end
+
+* doubler 8 cycles after en
+let vdbl8 = -1
+meas tran vdbl8 find v(xdut.vdbl) at=3210n > /dev/null
+if vdbl8 > 0
+  echo vdbl_8cycles_v = "$&vdbl8"
+end
+
+* RON at vcm + 0.15 V (p side) and vcm - 0.15 V (n side)
+let dropp0 = 1e9
+let dropp1 = 1e9
+let dropn0 = 1e9
+let dropn1 = 1e9
+let swdropp = v(topp) - v(vinp)
+let swdropn = v(topn) - v(vinn)
+meas tran dropp0 find swdropp at=55710n > /dev/null
+meas tran dropp1 find swdropp at=55798n > /dev/null
+meas tran dropn0 find swdropn at=55710n > /dev/null
+meas tran dropn1 find swdropn at=55798n > /dev/null
+if (dropp0 < 1e8) & (dropp1 < 1e8) & (dropn0 < 1e8) & (dropn1 < 1e8)
+  let ron_kohm = max(dropp1 - dropp0, dropn1 - dropn0) / 1u / 1k
+  echo ron_kohm = "$&ron_kohm"
+end
+.endc
+
+.end

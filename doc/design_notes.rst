@@ -1,0 +1,187 @@
+=====================
+levelgate design notes
+=====================
+
+Each note records a design failure met while building the blocks, with its
+cause and the fix that was kept.
+
+1 Integrators and top level
+===========================
+
+1.1 Transmission gates at vcm
+-----------------------------
+
+A 4 um transmission gate at vcm showed 21 kohm at ss (1.08 V, -40 C, vcm
+0.54 V). The PMOS has no gate drive left there, because its source sits at
+0.54 V with its well at 1.08 V, and the NMOS sits near its threshold with
+body effect. The switches that work at vcm (bottom plates, summing nodes,
+reset) are NMOS only and wide: 16 um gives 2.3 kohm at ss.
+
+1.2 Short-channel switches at vcm
+---------------------------------
+
+The first integrator switches used L = 0.13 um. At ss a 16 um NMOS with four
+fingers measured 6.4 kohm at vcm, not the 2.3 kohm of a single-finger test
+device, because the halo implant of the short device raises its threshold,
+and more so on narrow fingers. At L = 0.3 um the same width gives 0.8 kohm,
+so every switch at vcm, and the transmission gate on the Cs2 top plate, now
+uses L = 0.3 um.
+
+1.3 Transient stall on vcm
+--------------------------
+
+The first whole-modulator runs at tt stopped with "timestep too small" on
+vcm within a few cycles. The node reached the bench only through 50 ohm and
+carried nothing but switch and CMFB junctions, so its time constant was a
+few ps against the 1 ns clock edges. A 2 pF cap_cmim decoupling capacitor on
+vcm in the top level removed the stall without tightening reltol, which took
+twice the timepoints.
+
+The stall came back later in the run, always in the few ns between p2d
+falling and p1 rising. In that window both plates of Cs1, Cs2, Cdac2 and Cg
+float on switch junctions alone. A 1 mohm source for vcm or rshunt = 1e10
+(100 pA per volt from every node to ground) each removed it; the modulator
+bench keeps the 50 ohm source and sets rshunt. The decoupling capacitor
+stays, because vcm needs it on chip for the switch kicks.
+
+2 Sampler
+=========
+
+2.1 Doubler charge switches
+---------------------------
+
+An hv NMOS charge switch from vdd has a 0.91 V threshold at ss with 1 V of
+source-bulk voltage, and an hv PMOS with its well on the output has 1.12 V,
+so neither had overdrive. The charge switches are hv PMOS with their wells on
+their own flying node, gated from level shifters, for about 0.3 V of
+overdrive at ss.
+
+2.2 Doubler start-up
+--------------------
+
+With cross-coupled transfer gates the transfer devices turned off as soon as
+the opposite node recharged to vdd, so start-up ran through the well diodes
+and reached only 86 % in 8 cycles. The level-shifter outputs now drive the
+transfer gates down to 0 V. Even so, a 15 pF output capacitor reached only
+91 % at ss in 8 cycles, so it is 10 pF, four units of the 2.5 pF flying size,
+which reach about 98 % at every corner.
+
+2.3 Level shifters
+------------------
+
+Level shifters supplied from the doubler output could not hold a charge
+switch off while its flying node rose, so each level shifter is supplied from
+its own flying node. Their loads took about 8 ns to rise and let the charge
+switch conduct back at each lift, so loads and pull-downs were made
+stronger, which added 25 mV to the output.
+
+2.4 Switch fingers
+------------------
+
+Narrow 0.13 um fingers measured 80 kohm to 110 kohm each, and wide fingers
+gave a gate capacitance far too large for 1 uA. SW is 40 fingers of
+0.3 um by 0.3 um with MD as one such finger, for 1.5 kohm to 1.8 kohm over
+vcm +- 0.3 V at every corner.
+
+2.5 Numerical noise on the held charge
+--------------------------------------
+
+At the default reltol the numerical noise on the held charge read as -75 dB
+of THD on mismatch samples, because mismatch removes the p and n symmetry
+that cancelled it at the nominal corner. The switch bench runs at
+reltol = 5e-4, which leaves a floor below -100 dB. A 10 uA RON probe pushed
+the weakly inverted switch out of its linear region and read 2.5 kohm; the
+probe is 1 uA.
+
+3 OTA
+=====
+
+3.1 DC gain
+-----------
+
+The first cut reached 51 dB at tt and 47 dB at ss. The lv devices have an
+Early voltage of only 1 V to 2 V at L = 1 um, and the sinks and folded
+sources sat at the edge of saturation. Self-cascode stacks for the cascode
+gates, longer devices, and a 75 uA tail with 50 uA folded sources brought the
+gain to 59.5 dB at tt and 58.2 dB at ss at mid-swing (54 dB to 55.6 dB at the
+vcm +- 0.25 V swing edge). The 60 dB target is still missed by 0.5 dB to
+1.8 dB after three attempts (longer folded sources and cascodes, a larger
+tail share, a moved folding node). The folded source at 0.14 V of Vds at ss
+sets the limit.
+
+3.2 Output common mode
+----------------------
+
+The output common mode sat 25 mV off at ss when the refresh capacitors were
+charged to a mirrored NMOS gate voltage, because the mirrors' Vds errors
+carried into it and the tail was Vds-limited. A one-tenth replica of a half
+circuit with its input at vcm now sets the refresh level, and the offset is
+under 4 mV.
+
+3.3 PMOS cascode bias
+---------------------
+
+A plain long diode for the PMOS cascode gate tracked badly over corners and
+left the folded sources 0.11 V of Vds at ss. A self-cascode stack replaced
+it.
+
+3.4 CMFB switches
+-----------------
+
+A 1 um / 2 um transmission gate at vcm measured 122 kohm at ss and gave
+100 ns settling tails in the CMFB. The CMFB NMOS switches use L = 0.3 um.
+
+3.5 Bench operating points
+--------------------------
+
+The 1 GH hold inductors carried the DC current of the first operating point
+into the transient and drove a summing node to 1.6 V. They now have 1 Tohm in
+series during the transient, lowered to 1 ohm for the AC runs. With the bias
+cell and clock generator in the deck the AC operating point at ss fell back
+to a transient start, where the inductors do not hold, so the benches also
+hold the reset, phase and bias-cell nodes during the AC runs. A single sample
+of the common-mode error in the middle of p1 read 0.2 mV against 3.5 mV in
+p2, so ota_cm reports the larger of the settled errors at the ends of p1 and
+p2.
+
+4 Comparator, clock generator and bias
+======================================
+
+4.1 Clock timing
+----------------
+
+The first cut had 8.0 ns of non-overlap and a p1d delay of 1.1 ns at tt. The
+weak pull-up of the non-overlap delay was shortened to L = 1.2 um and the
+weak pull-down of the p1d delay lengthened to L = 3 um.
+
+4.2 Reset flip-flop at ff
+-------------------------
+
+rstc fell half a cycle early at ff, because the 1 ns clk edge left the master
+and slave latches both conducting for a moment. The flip-flop is clocked from
+buffered clk_b and clk_i instead of clk itself.
+
+4.3 Bias start-up
+-----------------
+
+The start-up device never turned off, its gate sitting at 0.56 V, because the
+1 um / 1 um sensing device could not beat the pull-up. The sensing device is
+now half of the core device and the pull-up is 20 um long, so the gate sits
+near 5 mV once the loop runs.
+
+4.4 Bias outputs
+----------------
+
+Simple mirrors let the output current rise by 68 % from 0.3 V to 1.2 V at
+L = 1 um, and by 34 % at L = 4 um. Low-voltage cascode mirrors with their own
+cascode bias are flat within about 2 % from 0.3 V to 1.0 V.
+
+4.5 Comparator decisions at 1 mV
+--------------------------------
+
+The comparator stayed at q = 1 for inputs of +-1 mV, because the SR latch
+loaded the two latch nodes unequally, in PMOS size and in gate capacitance
+that depended on q. The PMOS sizes were equalised and the latch nodes now
+drive the bottom of each series stack. At the default reltol of 1e-3 the
+simulator's own error is about 1 mV, so the comparator bench runs at
+reltol = 1e-4.

@@ -121,9 +121,9 @@ def main(argv=None):
             raise TraceError("vdd must be positive")
         time, columns = read_trace(arguments.trace)
         bits, edges = read_bits(time, columns, arguments.vdd, arguments.cycles)
+        # the bit read at an edge was decided in the period before it
         period = (edges[-1] - edges[0]) / (len(edges) - 1)
-        power = supply_power_mw(time, columns, arguments.vdd, edges[0],
-                                edges[0] + len(edges) * period)
+        power = supply_power_mw(time, columns, arguments.vdd, edges[0] - period, edges[-1])
     except TraceError as error:
         print(f"bitstream.py: {error}", file=sys.stderr)
         return 2

@@ -42,10 +42,10 @@ rrst   rsts  rst   50
 xdut   vdd 0 vinp vinn vrefp vrefn vcm clk en rst dout levelgate_modulator
 cdout  dout  0     20f
 
-* Between p2d falling and p1 rising both plates of Cs1, Cs2, Cdac2 and Cg
-* float on switch junctions alone, and the transient stalls there with a
-* timestep of 1e-21 s. 100 pA per volt to ground at every node removes it.
-.option rshunt=1e10
+* At the default reltol the transient stalls with a timestep of 1e-21 s a
+* few ns after a clk rising edge, once in some tens of cycles. reltol 1e-4
+* carries the whole run through at the cost of twice the timepoints.
+.option reltol=1e-4 rshunt=1e10
 
 .tran 2n 109u
 .save v(clk) v(rst) v(dout) i(vdd)

@@ -37,12 +37,13 @@ few ps against the 1 ns clock edges. A 2 pF cap_cmim decoupling capacitor on
 vcm in the top level removed the stall without tightening reltol, which took
 twice the timepoints.
 
-The stall came back later in the run, always in the few ns between p2d
-falling and p1 rising. In that window both plates of Cs1, Cs2, Cdac2 and Cg
-float on switch junctions alone. A 1 mohm source for vcm or rshunt = 1e10
-(100 pA per volt from every node to ground) each removed it; the modulator
-bench keeps the 50 ohm source and sets rshunt. The decoupling capacitor
-stays, because vcm needs it on chip for the switch kicks.
+The stall came back later in the run, always a few ns after a clk rising
+edge, about once in some tens of cycles and at every corner. rshunt = 1e10,
+abstol = 1e-10, vntol = 1e-5, itl4 = 100, the KLU solver and reltol = 5e-4
+each only moved it to another cycle. reltol = 1e-4 carried all 272 cycles
+through at tt, ss and ff, at about 16 minutes of CPU a run against the
+10-minute budget. The decoupling capacitor stays, because vcm needs it on
+chip for the switch kicks.
 
 2 Sampler
 =========

@@ -98,7 +98,10 @@ The table gives every finding with its severity, its fix, and its coverage.
      - major
      - The reference devices are hv and live in the sampler, the bias cell
        hands over a current only. hv junctions are held to 3.0 V.
-     - Not yet covered: one ff run of the switch and modulator benches with
+     - The switch bench at ff with SWSOA = 1 warns of drain-bulk above the
+       kit's 1.6 V on the MD current sources (2.43 V), four level-shifter
+       devices (2.6 V) and the reference cascode (1.61 V), all under the
+       3.0 V project limit. Not yet covered: the modulator bench with
        SWSOA = 1.
    * - 9
      - A per-tone 0.3 dB match of the model against pydsm fails a correct

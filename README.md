@@ -49,7 +49,36 @@ The top-level ports are listed below.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) and was
+printed by `signoff sim signoff/levelgate.toml BENCH --corner C` on the
+netlists of this revision. The model rows (SNDR, agreement) and the logic rows
+are not built yet and stand in signoff/pending.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Sampled THD | <= -76 dB | -127.5 dB | -121.4 dB | -110.6 dB | switch |
+| Sampled THD, 10 mismatch samples at tt | <= -76 dB | -117.4 dB to -99.9 dB | | | switch --samples 10 |
+| OTA DC gain, integrator load, worst configuration | >= 50 dB | 55.6 dB | 55.0 dB | 54.0 dB | ota_ac |
+| OTA phase margin, worst of four configurations | >= 60 deg | 72.5 deg | 68.1 deg | 71.9 deg | ota_stb |
+| CMFB loop phase margin, worst configuration | >= 45 deg | 67.0 deg | 66.9 deg | 67.1 deg | ota_stb |
+| Output common mode 5 us after enable | <= 20 mV | 3.7 mV | 1.6 mV | 3.6 mV | ota_cm |
+| Bias start-up to 2 % | <= 2 us | 0.12 us | 0.16 us | 0.14 us | bias |
+| Bitstream mean error, dc = -0.5, 0, +0.5 | <= 0.02 | 0.0078, 0, 0 | 0.0078, 0, 0.0078 | 0.0078, 0, 0.0078 | modulator |
+| Analog power | <= 0.8 mW | 0.334 mW | 0.244 mW | 0.493 mW | modulator |
+| Resonator gain g (project row) | 1.43e-3 to 1.93e-3 | 1.679e-3 | 1.665e-3 | 1.692e-3 | resonator |
+
+Other block figures, printed by the same benches, are listed below. They have
+no rows of their own.
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Doubler output at the sampling instants, lowest | 2.17 V | 1.95 V | 2.39 V | switch |
+| Doubler output 8 cycles after en | 2.13 V | 1.91 V | 2.34 V | switch |
+| Switch on-resistance at vcm + 0.15 V | 1.75 kohm | 1.61 kohm | 1.82 kohm | switch |
+| OTA residual after the worst packet, 12 ns non-overlap | | 4.4e-7 | | ota_settle |
+| OTA slew rate, differential | | 38.3 V/us | | ota_settle |
+| Comparator resolution time for 1 mV | 1.20 ns | 3.38 ns | 0.72 ns | comparator |
+| Clock non-overlap, smaller of the two | 5.44 ns | 8.08 ns | 4.18 ns | clockgen |
 
 ## 3 Setting up
 

@@ -49,9 +49,10 @@ The top-level ports are listed below.
 
 ## 2 Results
 
-Every figure below is from the schematic (no block is drawn yet) and was
-printed by `signoff sim signoff/levelgate.toml BENCH --corner C` on the
-netlists of this revision. The model rows (SNDR, agreement) and the logic rows
+Every figure below is from the schematic (no block is drawn yet). The rows
+were measured by `make ci` (`signoff run signoff/levelgate.toml`, whose
+table is left in build/signoff/levelgate/spec/table.md) on this revision,
+and the other figures by `signoff sim signoff/levelgate.toml BENCH --corner C`. The model rows (SNDR, agreement) and the logic rows
 are not built yet and stand in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Bench |

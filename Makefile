@@ -62,13 +62,8 @@ budget datasheet:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-ci: test
-	@status=0; \
-	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  signoff run $$config || status=1; \
-	done; \
-	echo; echo "signoff/pending:"; cat signoff/pending; \
-	exit $$status
+ci:
+	bash .ci/run
 
 clean:
 	rm -rf build

@@ -98,9 +98,10 @@ not installed by the project. Only a last line of `SIGNOFF PASS` from
 `signoff run` means that the design is signed off; `SIGNOFF OPEN` means that
 everything that failed stands in signoff/pending.
 
-CI runs `.ci/run`, which installs the Debian packages and calls the test
-command `make ci`: pytest, then `signoff run` on every configuration in
-signoff/, then it prints signoff/pending.
+CI runs `.ci/run` (also `make ci`). It installs the Debian packages, runs the
+test command `make test`, then `signoff run` on every configuration in
+signoff/, and prints signoff/pending. It fails on a failed test or on
+SIGNOFF FAIL.
 
 ## 4 Make targets
 
@@ -113,7 +114,7 @@ The targets are listed below. CORNER is tt, ss or ff (default tt).
 | make modulator CORNER=ff | the whole modulator on transistors for 256 cycles at DC inputs of -0.5, 0 and +0.5 of full scale |
 | make bias, make comparator, make clockgen | the block benches at CORNER |
 | make test | the pytest tests of the measurement code |
-| make ci | what CI runs |
+| make ci | .ci/run, what CI runs |
 | make budget, make datasheet | not built yet (signoff/pending); they exit with an error |
 
 ## 5 Layout of the project

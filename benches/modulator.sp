@@ -45,6 +45,8 @@ cdout  dout  0     20f
 * At the default reltol the transient stalls with a timestep of 1e-21 s a
 * few ns after a clk rising edge, once in some tens of cycles. reltol 1e-4
 * carries the whole run through at the cost of twice the timepoints.
+* rshunt alone did not remove the stall; it stays because every run at every
+* corner was made with it.
 .option reltol=1e-4 rshunt=1e10
 
 .tran 2n 109u

@@ -58,8 +58,12 @@ xcsn4  topn   botn   cap_cmim w=12.86u l=12.86u
 * ---------------------------------------------------------------------------
 * fa is lifted during p1d and fb outside it, and each flying node is
 * recharged from vdd while the other feeds the output. The charge and
-* transfer switches are hv PMOS gated from level shifters, so no switch
-* conducts backwards across an edge.
+* transfer switches are hv PMOS gated from level shifters.
+*
+* At p1d rising fbbot falls one inverter ahead of fabot, so for that moment
+* xtrnb sees about 0.87 V of VSG at ss with fb below vdbl and conducts
+* backwards. The charge lost is inside the doubler figures of the switch
+* bench. At p1d falling fb is lifted first and nothing conducts backwards.
 *
 * Every hv junction stays below 3.0 V (2.6 V at ff), 10 % under the 3.3 V
 * device rating. The kit's safe-operating table gives 1.6 V drain-bulk, which

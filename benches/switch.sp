@@ -10,14 +10,18 @@ vsup   vdd 0 {vdd}
 vgnd   vss 0 0
 vcmsrc vcms 0 {vcm}
 rcm    vcms vcm 50
+vrps   vrps 0 {vcm + 0.3}
+rrp    vrps vrefp 50
+vrns   vrns 0 {vcm - 0.3}
+rrn    vrns vrefn 50
 
 * ---------------------------------------------------------------------------
 * Control
 * ---------------------------------------------------------------------------
-* en rises at 10 ns, clk 10 ns later.
+* en rises at 10 ns, clk 10 ns later. rst stays high.
 ven    ens  0 pulse(0 {vdd} 10n 1n 1n 1 2)
 ren    ens  en 50
-vrst   rsts 0 0
+vrst   rsts 0 {vdd}
 rrst   rsts rst 50
 vclk   clks 0 pulse(0 {vdd} 20n 1n 1n 199n 400n)
 rclk   clks clk 50
@@ -28,10 +32,11 @@ xclk vdd vss clk en rst p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rsti rsti_b rstc rst
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
-* ib_smp is sunk by the bench: with levelgate_bias in the deck the run takes
-* about 125 s of CPU at the reltol that the record needs, over its 2 minutes.
-iismp  ibs 0 0.5u
-rismp  ibias ibs 50
+* The comparator and the second OTA are not in this deck, so their outputs
+* of the bias cell end in the input diodes of those blocks.
+xbias  vdd vss en ib_ota1 ib_ota2 ib_cmp ibias levelgate_bias
+xlota2 ib_ota2 ib_ota2 vdd vdd sg13_lv_pmos w=7.6u l=1u ng=2
+xlcmp  ib_cmp  ib_cmp  vdd vdd sg13_lv_pmos w=2u   l=1u
 
 * ---------------------------------------------------------------------------
 * Input, 0.6 Vpp differential at fs / 128
@@ -43,34 +48,17 @@ vinns  vinns 0 sin({vcm} -0.15 19.53125k 0 0 57.9)
 rinn   vinns vinn 50
 
 * ---------------------------------------------------------------------------
-* Device under test
+* Device under test and stage 1
 * ---------------------------------------------------------------------------
-xdut vdd vss en vinp vinn p1 p2 p1d p1d_b ibias topp topn botp botn levelgate_sampler
-
-* ---------------------------------------------------------------------------
-* Integrator 1 switches as load
-* ---------------------------------------------------------------------------
-* Until the integrator exists its switches are placed here. The 4 pF
-* summing node stands in for Ci1 and is returned to vcm in p1, so each
-* cycle empties Cs1 as the integrator does.
-
-* bottom plates to vcm in p1
-xbvp   botp p1 vcm vss sg13_lv_nmos w=10u l=0.13u
-xbvn   botn p1 vcm vss sg13_lv_nmos w=10u l=0.13u
-
-* bottom plates to the summing nodes in p2
-xbsp   botp p2 sump vss sg13_lv_nmos w=10u l=0.13u
-xbsn   botn p2 sumn vss sg13_lv_nmos w=10u l=0.13u
-xcip   sump vss cap_cmim w=51.58u l=51.58u
-xcin   sumn vss cap_cmim w=51.58u l=51.58u
-xrsp   sump p1 vcm vss sg13_lv_nmos w=4u l=0.13u
-xrsn   sumn p1 vcm vss sg13_lv_nmos w=4u l=0.13u
-
-* top plates to vcm in p2d, as the DAC switch with q fixed
-xtnp   topp p2d   vcm vss sg13_lv_nmos w=4u l=0.13u
-xtpp   topp p2d_b vcm vdd sg13_lv_pmos w=8u l=0.13u
-xtnn   topn p2d   vcm vss sg13_lv_nmos w=4u l=0.13u
-xtpn   topn p2d_b vcm vdd sg13_lv_pmos w=8u l=0.13u
+* The sampler drives the real first integrator, held in reset so that it
+* stays in range while the DAC subtracts with q = 1 in every p2d. The
+* summing nodes are then held at virtual ground by the OTA as in operation.
+xdut   vdd vss en vinp vinn p1 p2 p1d p1d_b ibias topp topn botp botn
++ levelgate_sampler
+xnet1  vdd vss vrefp vrefn vcm topp topn botp botn sump sumn x1p x1n vcm vcm
++ rsti p1 p1_b p2 p2d p2d_b vss vdd levelgate_network1
+xota1  vdd vss sump sumn x1p x1n vcm ib_ota1 en rsti p1 p1_b p2 p2_b
++ levelgate_ota
 
 * ---------------------------------------------------------------------------
 * RON probe

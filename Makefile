@@ -13,8 +13,8 @@ export PDK := ihp-sg13g2
 # post scripts run python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup switch opamp modulator bias comparator clockgen test ci \
-        budget datasheet clean
+.PHONY: setup switch opamp modulator bias comparator clockgen crossings \
+        offsets test ci budget datasheet clean
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -48,6 +48,29 @@ modulator: setup
 
 bias comparator clockgen: setup
 	$(SIM) $@ --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Runs outside CI
+# ---------------------------------------------------------------------------
+# The crossings of the supply, temperature and passive ranges, each once.
+# Failures are written into the table too, so the target always completes.
+CROSSCONFIG := crossings/levelgate_crossings.toml
+CROSSINGS   := ss_hot_low,ff_hot_low,ss_cold_high,ff_cold_high,ss_passives_bcs,ff_passives_wcs
+CROSSBENCH  := bias clockgen comparator ota_stb switch resonator
+
+crossings: setup
+	mkdir -p build/crossings
+	-signoff sim $(CROSSCONFIG) $(CROSSBENCH) --corner $(CROSSINGS) --samples 0 \
+	  -j 6 --out build/crossings/blocks > build/crossings/blocks.log 2>&1
+	-signoff sim $(CROSSCONFIG) modulator --corner $(CROSSINGS) --at dc=0 \
+	  -j 6 --out build/crossings/modulator > build/crossings/modulator.log 2>&1
+	$(PYTHON) crossings/table.py --out doc/crossings.rst --corners $(CROSSINGS) \
+	  --command "make crossings (signoff sim $(CROSSCONFIG), benches $(CROSSBENCH) and modulator at dc = 0)" \
+	  build/crossings/blocks.log build/crossings/modulator.log
+
+# Input offsets of the comparator and both OTAs, 10 fixed-seed samples at tt
+offsets: setup
+	$(SIM) comparator ota_ac --corner tt --samples 10
 
 # ---------------------------------------------------------------------------
 # Model and datasheet

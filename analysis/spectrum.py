@@ -6,9 +6,12 @@
 
 Command line:
     spectrum.py thd FILE
+    spectrum.py static FILE --amplitude 0.3
     spectrum.py sndr FILE --fs 2500000 --band 20000 [--window hann]
 
-FILE holds one sample per line. A missing, empty or garbled file, or a record
+FILE holds one sample per line, or for static an input in volts and the held
+sample's difference from it in microvolts, which keeps the digits that a
+six-digit print would drop. A missing, empty or garbled file, or a record
 that cannot carry the measurement, exits with status 2 and prints no figure.
 """
 
@@ -77,6 +80,31 @@ def read_record(path):
     return np.array(values)
 
 
+def read_pairs(path):
+    """Two finite numbers per line, as input and output columns."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from error
+    except UnicodeDecodeError as error:
+        raise RecordError(f"{path} is not a text record") from error
+
+    pairs = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        try:
+            pair = [float(field) for field in fields]
+        except ValueError as error:
+            raise RecordError(f"{path}:{number}: not two numbers: {line!r}") from error
+        if len(pair) != 2 or not all(math.isfinite(value) for value in pair):
+            raise RecordError(f"{path}:{number}: not two finite numbers: {line!r}")
+        pairs.append(pair)
+    if not pairs:
+        raise RecordError(f"{path} holds no samples")
+    return np.array(pairs)
+
+
 def power_spectrum(record, window_name=None):
     """One-sided power per bin, with the window's mean removed from scale."""
     record = np.asarray(record, dtype=float)
@@ -130,6 +158,30 @@ def thd_db(record, harmonics=range(2, 10), max_residual=1e-3):
     if distortion <= 0:
         raise RecordError("no distortion power: the record is too clean to measure")
     return 10 * math.log10(distortion / fundamental)
+
+
+# ---------------------------------------------------------------------------
+# Static transfer
+# ---------------------------------------------------------------------------
+
+def static_thd_db(inputs, outputs, amplitude, order=5, points=1024):
+    """THD of a slow tone of the given peak through a fitted static transfer.
+
+    The held samples are fitted by a polynomial of the input, and a coherent
+    tone of the given peak is passed through it and measured as thd_db does.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if len(inputs) != len(outputs) or len(inputs) < 2 * order:
+        raise RecordError(f"{len(inputs)} levels are too few for a fit of order {order}")
+    if amplitude <= 0:
+        raise RecordError("the amplitude must be positive")
+    span = np.abs(inputs).max()
+    if span < 0.9 * amplitude:
+        raise RecordError(f"levels reach {span:.3g}, short of the peak {amplitude:.3g}")
+    coefficients = np.polyfit(inputs / span, outputs, order)
+    tone = amplitude / span * np.sin(2 * np.pi * np.arange(points) / points)
+    return thd_db(np.polyval(coefficients, tone), max_residual=1e-6)
 
 
 # ---------------------------------------------------------------------------
@@ -201,6 +253,9 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     thd_parser = commands.add_parser("thd", help="THD of a coherent record")
     thd_parser.add_argument("file")
+    static_parser = commands.add_parser("static", help="THD of a slow tone, static transfer")
+    static_parser.add_argument("file")
+    static_parser.add_argument("--amplitude", type=float, required=True)
     sndr_parser = commands.add_parser("sndr", help="in-band SNDR")
     sndr_parser.add_argument("file")
     sndr_parser.add_argument("--fs", type=float, required=True)
@@ -209,6 +264,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.command == "static":
+            pairs = read_pairs(arguments.file)
+            outputs = pairs[:, 0] + 1e-6 * pairs[:, 1]
+            value = static_thd_db(pairs[:, 0], outputs, arguments.amplitude)
+            print(f"thd_static_db = {value:.2f}")
+            return 0
         record = read_record(arguments.file)
         if arguments.command == "thd":
             print(f"thd_db = {thd_db(record):.2f}")

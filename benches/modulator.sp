@@ -2,9 +2,9 @@ levelgate modulator on transistors at a DC input
 * ---------------------------------------------------------------------------
 * modulator.sp    Whole modulator at a DC input, bitstream and power
 * ---------------------------------------------------------------------------
-* en rises at 10 ns, rst is held for 16 clocks and falls 20 ns after the
-* 17th clk rising edge, as the controller will do it. The post script reads
-* dout at the 256 rising edges of clk that follow.
+* en rises at 10 ns, rst is held for 16 clocks and falls rst_delay after the
+* 17th clk rising edge. The post script reads dout at the 256 rising edges of
+* clk that follow.
 
 .include circuits/levelgate_integrator1.spice
 .include circuits/levelgate_integrator2.spice
@@ -33,7 +33,9 @@ vclks  clks  0     pulse(0 {vdd} 100n 1n 1n 199n 400n)
 rclk   clks  clk   50
 vens   ens   0     pulse(0 {vdd} 10n 1n 1n 1 2)
 ren    ens   en    50
-vrsts  rsts  0     pulse({vdd} 0 6520n 1n 1n 1 2)
+* 20 ns as a controller will do it; the reset_phase row moves it
+.param rst_delay = 20n
+vrsts  rsts  0     pulse({vdd} 0 {6500n + rst_delay} 1n 1n 1 2)
 rrst   rsts  rst   50
 
 * ---------------------------------------------------------------------------

@@ -151,6 +151,44 @@ def test_sndr_refuses_a_band_above_nyquist():
 
 
 # ---------------------------------------------------------------------------
+# Static transfer
+# ---------------------------------------------------------------------------
+
+LEVELS = 0.3 * np.cos(np.pi * (np.arange(16) + 0.5) / 16)
+
+
+def test_static_thd_of_a_known_cubic():
+    gain, cubic, peak = 0.9, -0.2, 0.3
+    third = abs(cubic) * peak ** 3 / 4 / (gain * peak + 0.75 * cubic * peak ** 3)
+    outputs = gain * LEVELS + cubic * LEVELS ** 3
+    assert spectrum.static_thd_db(LEVELS, outputs, peak) == pytest.approx(
+        20 * math.log10(third), abs=0.01)
+
+
+def test_static_thd_sees_a_doubled_square_term():
+    single = spectrum.static_thd_db(LEVELS, LEVELS + 0.01 * LEVELS ** 2, 0.3)
+    double = spectrum.static_thd_db(LEVELS, LEVELS + 0.02 * LEVELS ** 2, 0.3)
+    assert double - single == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_static_thd_does_not_depend_on_the_order_of_levels(order):
+    outputs = LEVELS - 0.05 * LEVELS ** 3
+    assert spectrum.static_thd_db(LEVELS[order], outputs[order], 0.3) == pytest.approx(
+        spectrum.static_thd_db(LEVELS, outputs, 0.3), abs=1e-9)
+
+
+def test_static_thd_refuses_levels_short_of_the_peak():
+    with pytest.raises(RecordError):
+        spectrum.static_thd_db(LEVELS / 2, LEVELS / 2, 0.3)
+
+
+def test_static_thd_refuses_too_few_levels():
+    with pytest.raises(RecordError):
+        spectrum.static_thd_db(LEVELS[:6], LEVELS[:6], 0.3)
+
+
+# ---------------------------------------------------------------------------
 # Decimation
 # ---------------------------------------------------------------------------
 
@@ -202,6 +240,30 @@ def test_cli_refuses_garbled_records(tmp_path, content, message):
     path = tmp_path / "record.txt"
     path.write_text(content)
     result = run_cli("thd", str(path))
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_cli_prints_static_thd(tmp_path):
+    deviations = 1e6 * 0.01 * LEVELS ** 3
+    path = tmp_path / "static.txt"
+    path.write_text("".join(f"{x:.9e} {d:.6f}\n" for x, d in zip(LEVELS, deviations)))
+    result = run_cli("static", str(path), "--amplitude", "0.3")
+    expected = spectrum.static_thd_db(LEVELS, LEVELS + 0.01 * LEVELS ** 3, 0.3)
+    assert result.returncode == 0
+    assert result.stdout.strip() == f"thd_static_db = {expected:.2f}"
+
+
+@pytest.mark.parametrize("content, message", [
+    ("", "no samples"),
+    ("0.1 0.2\n0.3\n", "not two finite numbers"),
+    ("0.1 0.2\nswitch_static: 2 samples missed\n", "not two numbers"),
+])
+def test_cli_refuses_garbled_static_records(tmp_path, content, message):
+    path = tmp_path / "static.txt"
+    path.write_text(content)
+    result = run_cli("static", str(path), "--amplitude", "0.3")
     assert result.returncode == 2
     assert result.stdout == ""
     assert message in result.stderr

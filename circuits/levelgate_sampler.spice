@@ -62,8 +62,11 @@ xcsn4  topn   botn   cap_cmim w=12.86u l=12.86u
 *
 * At p1d rising fbbot falls one inverter ahead of fabot, so for that moment
 * xtrnb sees about 0.87 V of VSG at ss with fb below vdbl and conducts
-* backwards. The charge lost is inside the doubler figures of the switch
-* bench. At p1d falling fb is lifted first and nothing conducts backwards.
+* backwards. gateb falls with p1, one p1d delay before the plates flip, so
+* for those 2 ns to 4 ns xchgb returns the lifted fb to vdd and xtrna lets
+* vdbl flow back into fa. Both only move charge that the next edge returns.
+* Gating gateb by p1 and p1d moved vdbl by 2 mV at ss, so it was not kept.
+* At p1d falling fb is lifted first and nothing conducts backwards.
 *
 * Every hv junction stays below 3.0 V (2.6 V at ff), 10 % under the 3.3 V
 * device rating. The kit's safe-operating table gives 1.6 V drain-bulk, which
@@ -100,10 +103,9 @@ cwdbl  vdbl   vss    5f                                              $ wire esti
 * ---------------------------------------------------------------------------
 * Switch gate level shifters
 * ---------------------------------------------------------------------------
-* gatea is low during p2 and gateb while p1 and p1d are both high. Each
-* rises at the fall of its phase, ahead of the delayed edge that lifts its
-* flying node, and each is supplied from its own flying node so that it
-* follows that node up.
+* gatea is low during p2 and gateb during p1. Each rises at the fall of its
+* phase, ahead of the delayed edge that lifts its flying node, and each is
+* supplied from its own flying node so that it follows that node up.
 
 * phase inverters
 xinv1n p1b    p1     vss    vss    sg13_lv_nmos w=0.5u l=0.13u       $ 10 fF of shifter input
@@ -117,14 +119,9 @@ xlsa2  gateab p2b    vss    vss    sg13_hv_nmos w=4u   l=0.45u       $ 3x the lo
 xlsa3  gatea  gateab fa     fa     sg13_hv_pmos w=1u   l=0.4u        $ 20 fF of gates in 2 ns
 xlsa4  gateab gatea  fa     fa     sg13_hv_pmos w=1u   l=0.4u        $ 20 fF of gates in 2 ns
 
-* low in p1 and p1d: fb charge switch, fa transfer switch
-* p1 rises before p1d flips the bottom plates, so gated by p1 alone these
-* switches would short the lifted fb to vdd and let vdbl flow back into fa
-* for the p1d delay. p1d holds them off until the plates have flipped.
-xlsb1  gateb  p1     lsbs   vss    sg13_hv_nmos w=8u   l=0.45u       $ stack of two: 3x the load at ss
-xlsb5  lsbs   p1d    vss    vss    sg13_hv_nmos w=8u   l=0.45u       $ stack of two: 3x the load at ss
+* low in p1: fb charge switch, fa transfer switch
+xlsb1  gateb  p1     vss    vss    sg13_hv_nmos w=4u   l=0.45u       $ 3x the load at ss
 xlsb2  gatebb p1b    vss    vss    sg13_hv_nmos w=4u   l=0.45u       $ 3x the load at ss
-xlsb6  gatebb p1d_b  vss    vss    sg13_hv_nmos w=4u   l=0.45u       $ releases gateb as p1d falls
 xlsb3  gateb  gatebb fb     fb     sg13_hv_pmos w=1u   l=0.4u        $ 20 fF of gates in 2 ns
 xlsb4  gatebb gateb  fb     fb     sg13_hv_pmos w=1u   l=0.4u        $ 20 fF of gates in 2 ns
 

@@ -64,8 +64,8 @@ xcsn4  topn   botn   cap_cmim w=12.86u l=12.86u
 * xtrnb sees about 0.87 V of VSG at ss with fb below vdbl and conducts
 * backwards. gateb falls with p1, one p1d delay before the plates flip, so
 * for those 2 ns to 4 ns xchgb returns the lifted fb to vdd and xtrna lets
-* vdbl flow back into fa. Both only move charge that the next edge returns.
-* Gating gateb by p1 and p1d moved vdbl by 2 mV at ss, so it was not kept.
+* vdbl flow back into fa. Gating gateb by p1 and p1d as well changed vdbl
+* at the sampling instants by 2 mV at ss (switch bench), so it was not kept.
 * At p1d falling fb is lifted first and nothing conducts backwards.
 *
 * Every hv junction stays below 3.0 V (2.6 V at ff), 10 % under the 3.3 V

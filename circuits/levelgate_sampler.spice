@@ -20,7 +20,6 @@ xmdp   gatep  gatep  vinp   vss    sg13_lv_nmos w=0.3u l=0.3u ng=1   $ one finge
 xsrcp  gatep  ref    vdbl   vdbl   sg13_hv_pmos w=2u   l=2u   ng=2   $ 1 uA, two fingers of the reference
 xcasp  gatep  vdd    pullp  vss    sg13_lv_nmos w=1u   l=0.13u       $ cascode: pull-down below 1.32 V
 xoffp  pullp  p1d_b  vss    vss    sg13_lv_nmos w=1u   l=0.13u       $ 30 fF to vss in 1 ns
-cwgp   gatep  vss    3f                                              $ wire estimate
 
 * n side
 xswn   topn   gaten  vinn   vss    sg13_lv_nmos w=12u  l=0.3u ng=40  $ 40 MD fingers: 1.8 kohm worst corner
@@ -28,7 +27,6 @@ xmdn   gaten  gaten  vinn   vss    sg13_lv_nmos w=0.3u l=0.3u ng=1   $ one finge
 xsrcn  gaten  ref    vdbl   vdbl   sg13_hv_pmos w=2u   l=2u   ng=2   $ 1 uA, two fingers of the reference
 xcasn  gaten  vdd    pulln  vss    sg13_lv_nmos w=1u   l=0.13u       $ cascode: pull-down below 1.32 V
 xoffn  pulln  p1d_b  vss    vss    sg13_lv_nmos w=1u   l=0.13u       $ 30 fF to vss in 1 ns
-cwgn   gaten  vss    3f                                              $ wire estimate
 
 * ---------------------------------------------------------------------------
 * Current reference
@@ -76,8 +74,12 @@ xdrbfn fbbot  p1d    vss    vss    sg13_lv_nmos w=2u   l=0.13u       $ 2.5 pF in
 xdrbfp fbbot  p1d    vdd    vdd    sg13_lv_pmos w=4u   l=0.13u       $ 2.5 pF in about 2 ns
 
 * flying capacitors
-xcfa   fa     fabot  cap_cmim w=40.77u l=40.77u                      $ 2.5 pF: 0.2 V droop at 2.5 uA
-xcfb   fb     fbbot  cap_cmim w=40.77u l=40.77u                      $ 2.5 pF: 0.2 V droop at 2.5 uA
+* Each 2.5 pF is two units, because the kit's cap_cmim generator stops at
+* 30 um; two 27.67 um x 30 um units hold the same area and perimeter charge.
+xcfa1  fa     fabot  cap_cmim w=27.67u l=30u                         $ 2.5 pF: 0.2 V droop at 2.5 uA
+xcfa2  fa     fabot  cap_cmim w=27.67u l=30u                         $ 2.5 pF: 0.2 V droop at 2.5 uA
+xcfb1  fb     fbbot  cap_cmim w=27.67u l=30u                         $ 2.5 pF: 0.2 V droop at 2.5 uA
+xcfb2  fb     fbbot  cap_cmim w=27.67u l=30u                         $ 2.5 pF: 0.2 V droop at 2.5 uA
 
 * Each charge switch has its well on its own flying node and so sees no body
 * effect. It keeps 0.3 V of overdrive at ss, where an hv NMOS from vdd with
@@ -91,11 +93,14 @@ xtrnb  vdbl   gatea  fb     vdbl   sg13_hv_pmos w=4u   l=0.4u        $ 0.2 V of 
 
 * The output capacitor is 10 pF, not 15 pF: with 15 pF the output is at only
 * 91 % of its final value 8 cycles after en at ss.
-xcout1 vdbl   vss    cap_cmim w=40.77u l=40.77u                      $ 2.5 pF unit, as the flying ones
-xcout2 vdbl   vss    cap_cmim w=40.77u l=40.77u                      $ 2.5 pF unit, as the flying ones
-xcout3 vdbl   vss    cap_cmim w=40.77u l=40.77u                      $ 2.5 pF unit, as the flying ones
-xcout4 vdbl   vss    cap_cmim w=40.77u l=40.77u                      $ 2.5 pF unit, as the flying ones
-cwdbl  vdbl   vss    5f                                              $ wire estimate
+xcout1 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
+xcout2 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
+xcout3 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
+xcout4 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
+xcout5 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
+xcout6 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
+xcout7 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
+xcout8 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
 
 * ---------------------------------------------------------------------------
 * Switch gate level shifters

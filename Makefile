@@ -67,3 +67,12 @@ ci:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/levelgate_sampler.tcl

@@ -126,21 +126,19 @@ proc tap {x y} {
     foreach layer {via1 via2 via3} {via_at $layer $x $y}
 }
 
-# substrate ring of p+ taps with metal1 on top
+# p+ tap ring with metal1 on top, drawn as 0.6 um wide segments
+proc tap_ring {type contact segments} {
+    foreach {x1 y1 x2 y2} $segments {
+        rect $type $x1 $y1 $x2 $y2
+        rect $contact [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
+    }
+}
+
 proc substrate_ring {type contact x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] \
-                           $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-                           $x1 $y1 [expr {$x1 + 0.6}] $y2 \
-                           [expr {$x2 - 0.6}] $y1 $x2 $y2] {
-        rect $type $a $b $c $d
-    }
-    set inner 0.17
-    foreach {a b c d} [list [expr {$x1 + $inner}] [expr {$y1 + $inner}] [expr {$x2 - $inner}] [expr {$y1 + 0.43}] \
-                           [expr {$x1 + $inner}] [expr {$y2 - 0.43}] [expr {$x2 - $inner}] [expr {$y2 - $inner}] \
-                           [expr {$x1 + $inner}] [expr {$y1 + $inner}] [expr {$x1 + 0.43}] [expr {$y2 - $inner}] \
-                           [expr {$x2 - 0.43}] [expr {$y1 + $inner}] [expr {$x2 - $inner}] [expr {$y2 - $inner}]] {
-        rect $contact $a $b $c $d
-    }
+    set inner_x1 [expr {$x1 + 0.6}]
+    set inner_x2 [expr {$x2 - 0.6}]
+    tap_ring $type $contact [list $x1 $y1 $x2 [expr {$y1 + 0.6}]  $x1 [expr {$y2 - 0.6}] $x2 $y2 \
+                                  $x1 $y1 $inner_x1 $y2  $inner_x2 $y1 $x2 $y2]
 }
 
 set ports 0
@@ -231,18 +229,18 @@ track $track_pull 6.5 12.5
 # ---------------------------------------------------------------------------
 # Thick-oxide island: current sources and reference
 # ---------------------------------------------------------------------------
-# xdior sits on the axis between the two sources, xcasr below them, and one
-# p+ ring holds all four.
+# xdior sits on the axis between the two sources, and xcasr lies on its side
+# right under them. The hv ring follows both rows within 1.4 um of their own
+# rings, so the thick oxide that the generators draw closes into one island.
 
-set row_source   -10.0
-set track_ref     -5.5
-set track_vdbl   -12.0
-set track_source -12.8
-set track_ref_low -13.6
-set track_ibias  -14.4
-set row_cascode  -36.5
-set track_vdd_low -38.0
-set track_vss_low -38.8
+set row_source    -10.0
+set track_ref      -5.5
+set track_vss_low -14.5
+set track_vdbl    -15.5
+set track_source  -16.3
+set track_ref_low -17.1
+set track_ibias   -17.9
+set track_vdd_low -18.7
 
 fet xsrcp sg13_hv_pmos 1 2 2 -9.02 $row_source
 fet xdior sg13_hv_pmos 1 2 1 -1.70 $row_source
@@ -262,26 +260,61 @@ lassign $device(xdior) cx cy
 rect metal2 [expr {$px - 0.15}] $py [expr {$px + 0.15}] [expr {$cy + 0.96}]
 gate xdior $track_ref
 
-fet xcasr sg13_hv_nmos 20 0.5 1 -0.95 $row_cascode
-sd xcasr 0 $track_ref_low
-sd xcasr 1 $track_ibias
-gate xcasr $track_vdd_low
-bulk xcasr $track_vss_low
+# xcasr turned a quarter: source and drain are metal2 strips 0.44 um below
+# and above its centre line, the gate pads sit at its two ends
+set cascode_x -10.83
+set cascode_y -13.44
+box values ${cascode_x}um ${cascode_y}um ${cascode_x}um ${cascode_y}um
+magic::gencell sg13g2::sg13_hv_nmos xcasr w 20 l 0.5 nf 1 guard 1 topc 1 botc 1 \
+    conn_gates 1 doports 0 gate_to_polycont 0.46
+select cell xcasr
+rotate 90
+set cy [expr {$cascode_y + 0.95}]
+foreach {x net_y track} [list 0.6 [expr {$cy - 0.44}] $track_ref_low  1.6 [expr {$cy + 0.44}] $track_ibias] {
+    via_at via2 $x $net_y
+    rect metal3 [expr {$x - 0.1}] [expr {$track - 0.145}] [expr {$x + 0.1}] [expr {$net_y + 0.145}]
+    via_at via3 $x $track
+}
+foreach x {-10.46 10.46} {
+    rect metal2 [expr {$x - 0.145}] [expr {$cy - 0.44}] [expr {$x + 0.145}] [expr {$cy + 0.44}]
+}
+rect metal2 10.36 $cy 10.56 [expr {$track_vdd_low - 0.145}]
+rect metal3 10.27 [expr {$track_vdd_low - 0.19}] 10.65 [expr {$track_vdd_low + 0.19}]
+via_at via2 10.46 $track_vdd_low
+via_at via3 10.46 $track_vdd_low
+
+# xcasr well tie, from the bottom side of its ring
+set tie_x [expr {$cascode_x + 3.0}]
+rect metal1 [expr {$tie_x - 0.25}] [expr {$cascode_y - 0.15}] [expr {$tie_x + 0.25}] [expr {$cascode_y + 0.15}]
+via_at via1 $tie_x $cascode_y
+rect metal2 [expr {$tie_x - 0.145}] [expr {$cascode_y - 0.5}] [expr {$tie_x + 0.145}] [expr {$cascode_y + 0.13}]
+via_at via2 $tie_x [expr {$cascode_y - 0.3}]
+rect metal3 [expr {$tie_x - 0.1}] [expr {$track_vss_low - 0.145}] [expr {$tie_x + 0.1}] [expr {$cascode_y - 0.155}]
+via_at via3 $tie_x $track_vss_low
+
+tap_ring hvpsd hvpsc {
+    -11.01  -5.75  11.01  -5.15
+    -11.01 -10.6  -10.41  -5.15
+     10.41 -10.6   11.01  -5.15
+    -12.2  -10.6  -10.41 -10.0
+     10.41 -10.6   12.2  -10.0
+    -12.2  -14.81 -11.6  -10.0
+     11.6  -14.81  12.2  -10.0
+    -12.2  -14.81  12.2  -14.21
+}
+tap -10.9 $track_vss_low
 
 track $track_ref     -9.0 9.0
 track $track_vdbl   -54.2 9.0
 track $track_source  -7.0 -5.2
 track $track_source   5.2  7.0
-track $track_ref_low -2.0  0.5
-track $track_ibias    0.0 14.0
-track $track_vdd_low -56.2 0.3
+track $track_ref_low -2.0  1.0
+track $track_ibias    1.2 14.0
+track $track_vdd_low -56.2 10.8
+track $track_vss_low -58.2 58.2
 riser -1.5 $track_ref_low $track_ref
 riser -5.5 $track_source $track_gate
 riser  5.5 $track_source $track_gate
-
-substrate_ring hvpsd hvpsc -12.5 -40.0 12.5 -4.0
-tap -12.2 $track_vss_low
-track $track_vss_low -58.2 58.2
 
 # ---------------------------------------------------------------------------
 # Voltage doubler: drivers, level shifters, charge and transfer switches
@@ -289,15 +322,19 @@ track $track_vss_low -58.2 58.2
 # One row, the fa half on the left and the fb half on the right. Gates go up
 # to the tracks above the row, sources, drains and wells down to those below.
 
-set row_doubler -60.0
-array set up {
-    p2 -52.5  p1 -52.5  p1d_b -51.7  p1d -51.7  p2b -50.9  p1b -50.9
-    gateab -50.1  gatebb -50.1  gatea -49.3  gateb -48.5
+set row_doubler -34.0
+foreach {net offset} {
+    p2 7.5  p1 7.5  p1d_b 8.3  p1d 8.3  p2b 9.1  p1b 9.1
+    gateab 9.9  gatebb 9.9  gatea 10.7  gateb 11.5
+} {
+    set up($net) [expr {$row_doubler + $offset}]
 }
-array set down {
-    vss -62.0  vdd -62.8  p2b -63.6  p1b -63.6  fabot -64.4  fbbot -64.4
-    gatea -65.2  gateb -65.2  gateab -66.0  gatebb -66.0  fa -66.8  fb -66.8
-    vdbl -67.6
+foreach {net offset} {
+    vss -2.0  vdd -2.8  p2b -3.6  p1b -3.6  fabot -4.4  fbbot -4.4
+    gatea -5.2  gateb -5.2  gateab -6.0  gatebb -6.0  fa -6.8  fb -6.8
+    vdbl -7.6
+} {
+    set down($net) [expr {$row_doubler + $offset}]
 }
 
 # name type w l pad0 pad1 gate well
@@ -363,9 +400,10 @@ riser  50.2 $down(gatebb) $up(gatebb)
 set cap_width   27.67
 set cap_length  30.0
 set cap_pitch   30.87
-set cap_top    -71.0
-set cap_upper  -102.2
-set cap_lower  -135.4
+set cap_top    [expr {$row_doubler - 11.0}]
+set cap_stack  [expr {$row_doubler - 9.5}]
+set cap_upper  [expr {$cap_top - 31.2}]
+set cap_lower  [expr {$cap_upper - 33.2}]
 set cap_columns {-91.61 -60.74 -29.87 1.0 31.87 62.74}
 
 proc big_cap {name x y} {
@@ -375,12 +413,12 @@ proc big_cap {name x y} {
 }
 
 proc plate_up {x side top_track bottom_track} {
-    global cap_top
+    global cap_top cap_stack
     set top_x    [expr {$x - $side * 6.0}]
     set bottom_x [expr {$x + $side * 6.0}]
-    rect metal6 [expr {$top_x - 1.0}] [expr {$cap_top - 1.5}] [expr {$top_x + 1.0}] -69.5
-    stack metal5 metal6 $top_x -69.5
-    rect metal5 [expr {$top_x - 0.15}] -69.5 [expr {$top_x + 0.15}] [expr {$top_track + 0.15}]
+    rect metal6 [expr {$top_x - 1.0}] [expr {$cap_top - 1.5}] [expr {$top_x + 1.0}] $cap_stack
+    stack metal5 metal6 $top_x $cap_stack
+    rect metal5 [expr {$top_x - 0.15}] $cap_stack [expr {$top_x + 0.15}] [expr {$top_track + 0.15}]
     via_at via4 $top_x $top_track
     rect metal5 [expr {$bottom_x - 1.0}] [expr {$cap_top - 1.0}] [expr {$bottom_x + 1.0}] [expr {$bottom_track + 0.15}]
     via_at via4 $bottom_x $bottom_track
@@ -411,7 +449,7 @@ straps [expr {[lindex $cap_columns 0] + 14.0}] [expr {[lindex $cap_columns 5] + 
 rect metal6 -16.5 $lower_mid -12.5 $upper_mid
 rect metal5  12.5 $lower_mid  16.5 $upper_mid
 
-substrate_ring psd psc -96.0 -138.5 96.0 -46.0
+substrate_ring psd psc -96.0 [expr {$cap_lower - 3.1}] 96.0 [expr {$row_doubler + 14.0}]
 tap -95.7 $down(vss)
 
 # ---------------------------------------------------------------------------
@@ -527,7 +565,7 @@ track $track_vin   3.2 40.0
 # ---------------------------------------------------------------------------
 pin vdd    metal4 -57.0 $down(vdd)
 pin vss    metal4 -57.0 $track_vss
-pin en     metal4 -62.0 -44.0
+pin en     metal4 -62.0 [expr {$row_doubler + 16.0}]
 pin vinp   metal4 -39.5 $track_vin
 pin vinn   metal4  39.5 $track_vin
 pin p1     metal4  45.0 $up(p1)

@@ -74,12 +74,13 @@ xdrbfn fbbot  p1d    vss    vss    sg13_lv_nmos w=2u   l=0.13u       $ 2.5 pF in
 xdrbfp fbbot  p1d    vdd    vdd    sg13_lv_pmos w=4u   l=0.13u       $ 2.5 pF in about 2 ns
 
 * flying capacitors
-* Each 2.5 pF is two units, because the kit's cap_cmim generator stops at
-* 30 um; two 27.67 um x 30 um units hold the same area and perimeter charge.
-xcfa1  fa     fabot  cap_cmim w=27.67u l=30u                         $ 2.5 pF: 0.2 V droop at 2.5 uA
-xcfa2  fa     fabot  cap_cmim w=27.67u l=30u                         $ 2.5 pF: 0.2 V droop at 2.5 uA
-xcfb1  fb     fbbot  cap_cmim w=27.67u l=30u                         $ 2.5 pF: 0.2 V droop at 2.5 uA
-xcfb2  fb     fbbot  cap_cmim w=27.67u l=30u                         $ 2.5 pF: 0.2 V droop at 2.5 uA
+* Each 2.5 pF is drawn as two 27.67 um x 30 um units, because the kit's
+* cap_cmim generator stops at 30 um. The pair is within 0.02 % of one
+* 40.77 um square.
+xcfa1  fa     fabot  cap_cmim w=27.67u l=30u                         $ pair of 2.5 pF: 0.2 V droop at 2.5 uA
+xcfa2  fa     fabot  cap_cmim w=27.67u l=30u                         $ pair of 2.5 pF: 0.2 V droop at 2.5 uA
+xcfb1  fb     fbbot  cap_cmim w=27.67u l=30u                         $ pair of 2.5 pF: 0.2 V droop at 2.5 uA
+xcfb2  fb     fbbot  cap_cmim w=27.67u l=30u                         $ pair of 2.5 pF: 0.2 V droop at 2.5 uA
 
 * Each charge switch has its well on its own flying node and so sees no body
 * effect. It keeps 0.3 V of overdrive at ss, where an hv NMOS from vdd with
@@ -93,14 +94,14 @@ xtrnb  vdbl   gatea  fb     vdbl   sg13_hv_pmos w=4u   l=0.4u        $ 0.2 V of 
 
 * The output capacitor is 10 pF, not 15 pF: with 15 pF the output is at only
 * 91 % of its final value 8 cycles after en at ss.
-xcout1 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
-xcout2 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
-xcout3 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
-xcout4 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
-xcout5 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
-xcout6 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
-xcout7 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
-xcout8 vdbl   vss    cap_cmim w=27.67u l=30u                         $ half of a 2.5 pF flying capacitor
+xcout1 vdbl   vss    cap_cmim w=27.67u l=30u                         $ 1.25 pF, as one flying unit
+xcout2 vdbl   vss    cap_cmim w=27.67u l=30u                         $ 1.25 pF, as one flying unit
+xcout3 vdbl   vss    cap_cmim w=27.67u l=30u                         $ 1.25 pF, as one flying unit
+xcout4 vdbl   vss    cap_cmim w=27.67u l=30u                         $ 1.25 pF, as one flying unit
+xcout5 vdbl   vss    cap_cmim w=27.67u l=30u                         $ 1.25 pF, as one flying unit
+xcout6 vdbl   vss    cap_cmim w=27.67u l=30u                         $ 1.25 pF, as one flying unit
+xcout7 vdbl   vss    cap_cmim w=27.67u l=30u                         $ 1.25 pF, as one flying unit
+xcout8 vdbl   vss    cap_cmim w=27.67u l=30u                         $ 1.25 pF, as one flying unit
 
 * ---------------------------------------------------------------------------
 * Switch gate level shifters

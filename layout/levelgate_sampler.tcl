@@ -37,6 +37,7 @@ proc riser {x y1 y2} {
     via_at via4 $x $y2
 }
 
+# via stack from the kit's generator, centred on x, y
 set stacks 0
 proc stack {bottom top x y} {
     global stacks
@@ -278,6 +279,8 @@ foreach {x net_y track} [list 0.6 [expr {$cy - 0.44}] $track_ref_low  1.6 [expr 
 foreach x {-10.46 10.46} {
     rect metal2 [expr {$x - 0.145}] [expr {$cy - 0.44}] [expr {$x + 0.145}] [expr {$cy + 0.44}]
 }
+
+# gate to vdd from its east pad
 rect metal2 10.36 $cy 10.56 [expr {$track_vdd_low - 0.145}]
 rect metal3 10.27 [expr {$track_vdd_low - 0.19}] 10.65 [expr {$track_vdd_low + 0.19}]
 via_at via2 10.46 $track_vdd_low

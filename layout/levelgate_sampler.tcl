@@ -402,7 +402,6 @@ riser  50.2 $down(gatebb) $up(gatebb)
 
 set cap_width   27.67
 set cap_length  30.0
-set cap_pitch   30.87
 set cap_top    [expr {$row_doubler - 11.0}]
 set cap_stack  [expr {$row_doubler - 9.5}]
 set cap_upper  [expr {$cap_top - 31.2}]
@@ -464,8 +463,6 @@ tap -95.7 $down(vss)
 # units from their right half, so the array and its routes map onto
 # themselves under a half turn with A and B exchanged.
 
-set unit      14.06
-set pitch     16.0
 set columns  {-40 -24 -8 8 24 40}
 set rows     {87.09 71.09 47.03 31.03}
 set channel   59.06

@@ -13,8 +13,8 @@ export PDK := ihp-sg13g2
 # post scripts run python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup switch opamp modulator bias comparator clockgen crossings \
-        offsets test ci budget datasheet clean
+.PHONY: setup layout switch opamp modulator bias comparator clockgen \
+        crossings offsets test ci budget datasheet clean
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -32,21 +32,38 @@ $(VENV)/.done: requirements.txt
 setup: $(VENV)/.done
 
 # ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+# Every bench that holds the sampler simulates its extraction, so the benches
+# need the GDS. make layout always redraws it, as a planted fault needs.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS     := build/layout/levelgate_sampler.gds
+
+$(GDS): layout/levelgate_sampler.tcl
+	@command -v magic >/dev/null || { echo "magic is required and not on PATH"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/levelgate_sampler.tcl
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
+layout:
+	rm -f $(GDS)
+	$(MAKE) $(GDS)
+
+# ---------------------------------------------------------------------------
 # Benches, one corner at a time
 # ---------------------------------------------------------------------------
-switch: setup
+switch: setup $(GDS)
 	$(SIM) switch --corner $(CORNER)
 
-opamp: setup
+opamp: setup $(GDS)
 	$(SIM) ota_ac --corner $(CORNER)
 	$(SIM) ota_stb --corner $(CORNER)
 	$(SIM) ota_cm --corner $(CORNER)
 	$(SIM) ota_settle --corner ss
 
-modulator: setup
-	$(SIM) modulator --corner $(CORNER) --at dc=-0.5,0,0.5
+modulator: setup $(GDS)
+	$(SIM) modulator --corner $(CORNER) --at dc=-0.5,0,0.5 --at rst_delay=20n
 
-bias comparator clockgen: setup
+bias comparator clockgen: setup $(GDS)
 	$(SIM) $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
@@ -58,18 +75,18 @@ CROSSCONFIG := crossings/levelgate_crossings.toml
 CROSSINGS   := ss_hot_low,ff_hot_low,ss_cold_high,ff_cold_high,ss_passives_bcs,ff_passives_wcs
 CROSSBENCH  := bias clockgen comparator ota_stb switch resonator
 
-crossings: setup
+crossings: setup $(GDS)
 	mkdir -p build/crossings
 	-signoff sim $(CROSSCONFIG) $(CROSSBENCH) --corner $(CROSSINGS) --samples 0 \
 	  -j 6 --out build/crossings/blocks > build/crossings/blocks.log 2>&1
-	-signoff sim $(CROSSCONFIG) modulator --corner $(CROSSINGS) --at dc=0 \
+	-signoff sim $(CROSSCONFIG) modulator --corner $(CROSSINGS) --at dc=0 --at rst_delay=20n \
 	  -j 6 --out build/crossings/modulator > build/crossings/modulator.log 2>&1
 	$(PYTHON) crossings/table.py --out doc/crossings.rst --corners $(CROSSINGS) \
 	  --command "make crossings (signoff sim $(CROSSCONFIG), benches $(CROSSBENCH) and modulator at dc = 0)" \
 	  build/crossings/blocks.log build/crossings/modulator.log
 
 # Input offsets of the comparator and both OTAs, 10 fixed-seed samples at tt
-offsets: setup
+offsets: setup $(GDS)
 	$(SIM) comparator ota_ac --corner tt --samples 10
 
 # ---------------------------------------------------------------------------
@@ -91,11 +108,3 @@ ci:
 clean:
 	rm -rf build
 
-# ---------------------------------------------------------------------------
-# Layout
-# ---------------------------------------------------------------------------
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-
-.PHONY: layout
-layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/levelgate_sampler.tcl

@@ -3,6 +3,12 @@ levelgate switch bench: compensated sampler into Cs1, 128 coherent samples
 * switch.sp    Sampled THD of the compensated switch pair
 * ---------------------------------------------------------------------------
 
+* The leaves around the sampler, for configurations that do not list them
+.include circuits/levelgate_clockgen.spice
+.include circuits/levelgate_bias.spice
+.include circuits/levelgate_network1.spice
+.include circuits/levelgate_ota.spice
+
 * ---------------------------------------------------------------------------
 * Supplies and references
 * ---------------------------------------------------------------------------
@@ -65,10 +71,11 @@ xota1  vdd vss sump sumn x1p x1n vcm ib_ota1 en rsti p1 p1_b p2 p2_b
 * ---------------------------------------------------------------------------
 * 1 uA into each top plate late in p1 of cycle 139, where vinp peaks and
 * vinn is at its low. RON is the step of the drop across SW, a few mV so SW
-* stays in its linear region.
-iprbp  0 prbp pulse(0 1u 55720n 1n 1n 80n 1)
+* stays in its linear region. The probe starts 130 ns into p1 because the
+* drawn gate, with its 23 fF of wiring, takes up to 100 ns to settle at ss.
+iprbp  0 prbp pulse(0 1u 55760n 1n 1n 60n 1)
 rprbp  prbp topp 50
-iprbn  0 prbn pulse(0 1u 55720n 1n 1n 80n 1)
+iprbn  0 prbn pulse(0 1u 55760n 1n 1n 60n 1)
 rprbn  prbn topn 50
 
 * ---------------------------------------------------------------------------
@@ -142,10 +149,10 @@ let dropn0 = 1e9
 let dropn1 = 1e9
 let swdropp = v(topp) - v(vinp)
 let swdropn = v(topn) - v(vinn)
-meas tran dropp0 find swdropp at=55710n > /dev/null
-meas tran dropp1 find swdropp at=55798n > /dev/null
-meas tran dropn0 find swdropn at=55710n > /dev/null
-meas tran dropn1 find swdropn at=55798n > /dev/null
+meas tran dropp0 find swdropp at=55755n > /dev/null
+meas tran dropp1 find swdropp at=55812n > /dev/null
+meas tran dropn0 find swdropn at=55755n > /dev/null
+meas tran dropn1 find swdropn at=55812n > /dev/null
 if (dropp0 < 1e8) & (dropp1 < 1e8) & (dropn0 < 1e8) & (dropn1 < 1e8)
   let ron_kohm = max(dropp1 - dropp0, dropn1 - dropn0) / 1u / 1k
   echo ron_kohm = "$&ron_kohm"

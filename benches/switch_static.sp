@@ -3,6 +3,12 @@ levelgate static switch bench: compensated sampler into Cs1 at 16 held inputs
 * switch_static.sp    Static transfer of the compensated switch pair
 * ---------------------------------------------------------------------------
 
+* The leaves around the sampler, for configurations that do not list them
+.include circuits/levelgate_clockgen.spice
+.include circuits/levelgate_bias.spice
+.include circuits/levelgate_network1.spice
+.include circuits/levelgate_ota.spice
+
 * ---------------------------------------------------------------------------
 * Supplies and references
 * ---------------------------------------------------------------------------

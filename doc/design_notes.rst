@@ -45,6 +45,25 @@ through at tt, ss and ff, at about 16 minutes of CPU a run against the
 10-minute budget. The decoupling capacitor stays, because vcm needs it on
 chip for the switch kicks.
 
+1.4 Stall at the p1 edges
+-------------------------
+
+At the default reltol the modulator at tt and dc = +0.5 stopped at 10.9 us,
+7.5 ns after a clk rising edge, with ngspice naming node clk, and at ss at
+10.1 us naming p1_b. Reading every node at the last accepted points showed
+p1 starting to rise (or, in later runs, falling) in each case, so the stall
+sits on the p1 edges that switch some forty devices at vcm at once. Three
+changes in the circuit each moved it to another cycle but removed none:
+20 fF of wire load on clk (stall at 28.1 us, node vcm), 2 fF on the dynamic
+nodes of the reset flip-flop (53.7 us) and the doubler's gateb held off
+until p1d (8.3 us). Three diagnostic runs, not kept, stopped as well: the
+doubler replaced by a fixed 2.2 V (31.9 us), vcm fed through 200 ohm of
+rsil into its 2 pF (15.7 us) and an ideal capacitor in place of the
+cap_cmim on vcm (42.1 us). The clock generator with its input buffer alone
+on the clk pin and rppd delays stalled at 11.7 us. Neither the doubler nor
+the decoupling capacitor is the cause. The bench keeps reltol = 1e-4, which
+carries all 272 cycles through (modulator_cpu in signoff/pending).
+
 2 Sampler
 =========
 
@@ -93,6 +112,43 @@ that cancelled it at the nominal corner. The switch bench runs at
 reltol = 5e-4, which leaves a floor below -100 dB. A 10 uA RON probe pushed
 the weakly inverted switch out of its linear region and read 2.5 kohm; the
 probe is 1 uA.
+
+2.6 Early gateb edge
+--------------------
+
+gateb falls with p1, one p1d delay before the bottom plates flip, so for
+2 ns to 4 ns xchgb returns the lifted fb to vdd and xtrna lets vdbl flow
+back into fa. Holding gateb off until p1d with a two-device stack changed
+the doubler output at the sampling instants by 2 mV at ss (1.979 V against
+1.981 V, switch bench with the schematic sampler), so the stack was not kept
+and the sampler's comment states the edge.
+
+2.7 Drawing the sampler
+-----------------------
+
+The kit's cap_cmim generator refuses sides over 30 um, so each 2.5 pF
+doubler capacitor is two 27.67 um by 30 um units. The 0.3 um fingers left
+the generator's own pads under minimum area and spacing (M1.d, M2.d, M1.b,
+M2.b), so the gate contacts sit 0.46 um from the channel and the source and
+drain pads are widened. Guard-ring metal1 is only as wide as its contacts,
+which failed V1.c under a via, and it is widened there from the ring corner
+to avoid a notch. Two Via4 at 0.2 um failed V4.b and are 0.5 um apart. A
+ring of p+ contacts painted alone failed Cnt.c and Cnt.g2, so the ring is
+0.6 um of p+ with its contacts inset. Moving xcasr under the sources broke
+NW.f1 and it moved down 0.31 um. The island ring's tap via landed on a well
+stub of xsrcp and shorted vdbl to vss, which LVS reported. The kit's
+metal1-to-metal4 via cell is not centred on its placement point, so those
+stacks are painted by hand.
+
+2.8 Drawn switch gate
+---------------------
+
+The extracted gate node carries 23 fF of wiring against the 3 fF estimate,
+most of it the gate straps of the 80 narrow fingers. With 1 uA of MD current
+the drawn gate settles in about 100 ns at ss against 41 ns on the schematic.
+The RON probe of the switch bench read 8.85 kohm at 90 ns into p1, before
+the gate had settled, and now starts 130 ns into p1. The sampled THD does
+not move, because the gate settles long before p1d falls.
 
 3 OTA
 =====

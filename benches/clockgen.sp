@@ -20,6 +20,11 @@ ren   ens  en   50
 vrst  rsts 0    pwl(0 {vdd} {1400n + rst_delay*1n} {vdd} {1401n + rst_delay*1n} 0)
 rrst  rsts rst  50
 
+* wire estimates of the control inputs, 20 fF each
+xwclk clk  0    cap_cmim w=3.65u l=3.65u
+xwen  en   0    cap_cmim w=3.65u l=3.65u
+xwrst rst  0    cap_cmim w=3.65u l=3.65u
+
 xdut vdd 0 clk en rst p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rsti rsti_b rstc rstc_b
 + levelgate_clockgen
 

@@ -1,20 +1,34 @@
-levelgate comparator: 1 mV decisions, kickback, preset and supply current
+levelgate comparator: 1 mV decisions, kickback, preset, offset and supply current
 * ---------------------------------------------------------------------------
-* comparator.sp    Comparator resolve time, kickback and preset
+* comparator.sp    Comparator resolve time, kickback, preset and offset
 * ---------------------------------------------------------------------------
 
-* supplies, the comparator on its own source
+* supplies, the comparator on its own source, the switch level of the
+* loads and the doubler output that feeds the sampler's reference branch
 vvdd  vdd  0    {vdd}
 vvddc vddc 0    {vdd}
 vcm   cm   0    {vcm}
+vhalf half 0    {vcm}
+vdbl  vdbl 0    {1.8*vdd}
+
+* rst falls 5 ns after the clk rising edge at 600.5 ns, so rstc falls at
+* 1400.5 ns and the decision at 1.6 us is the first free one. The offset
+* search moves rst to 105 ns and adds trial to the differential input.
+.param rst_fall = 605n
+.param trial    = 0
 
 * clock, enable and reset through 50 ohm
 vclk  clks 0    pulse(0 {vdd} 200n 1n 1n 199n 400n)
 rclk  clks clk  50
 ven   ens  0    pwl(0 0 100n 0 101n {vdd})
 ren   ens  en   50
-vrst  rsts 0    pwl(0 {vdd} 1005n {vdd} 1006n 0)
+vrst  rsts 0    pwl(0 {vdd} {rst_fall} {vdd} {rst_fall + 1n} 0)
 rrst  rsts rst  50
+
+* wire estimates of the control inputs, 20 fF each
+xwclk clk  0    cap_cmim w=3.65u l=3.65u
+xwen  en   0    cap_cmim w=3.65u l=3.65u
+xwrst rst  0    cap_cmim w=3.65u l=3.65u
 
 xclk  vdd 0 clk en rst p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b rsti rsti_b rstc rstc_b
 + levelgate_clockgen
@@ -27,14 +41,17 @@ xbias vdd 0 en ib_ota1 ib_ota2 ib_cmp ib_smp levelgate_bias
 * Half of the differential input on each side, for the decisions at 0.8 us,
 * 1.2 us, ... 4.4 us. Each value is applied 100 ns into the p2 before its
 * decision. The two decisions under reset fight the preset.
-vdp   srcp cm   pwl(0 -0.5m 1300n -0.5m 1301n 0.5m 1700n 0.5m 1701n -0.5m
+vdp   srcq cm   pwl(0 -0.5m 1300n -0.5m 1301n 0.5m 1700n 0.5m 1701n -0.5m
 +                 2100n -0.5m 2101n 0.5m 2500n 0.5m 2501n -0.5m 2900n -0.5m
 +                 2901n 155m 3300n 155m 3301n -0.5m 3700n -0.5m 3701n -155m
 +                 4100n -155m 4101n 0.5m)
-vdn   srcn cm   pwl(0 0.5m 1300n 0.5m 1301n -0.5m 1700n -0.5m 1701n 0.5m
+vdn   srcm cm   pwl(0 0.5m 1300n 0.5m 1301n -0.5m 1700n -0.5m 1701n 0.5m
 +                 2100n 0.5m 2101n -0.5m 2500n -0.5m 2501n 0.5m 2900n 0.5m
 +                 2901n -155m 3300n -155m 3301n 0.5m 3700n 0.5m 3701n 155m
 +                 4100n 155m 4101n -0.5m)
+
+vtp   srcp srcq {trial/2}
+vtn   srcn srcm {-trial/2}
 
 * OTA2 output resistance, and on each output Ci2 in series with the summing
 * node, about 0.5 pF before the OTA responds
@@ -48,24 +65,48 @@ xdut vddc 0 inp inn p1 p1_b ib_cmp rstc q q_b levelgate_comparator
 * ---------------------------------------------------------------------------
 * Loads
 * ---------------------------------------------------------------------------
+* The clock outputs carry the gates they drive in the modulator, summed by
+* type and length as in the clock generator bench, less the comparator's own.
 
-* switch loads on the clock generator
-xl1   p1     0  cap_cmim w=10u   l=10u
-xl1b  p1_b   0  cap_cmim w=10u   l=10u
-xl1d  p1d    0  cap_cmim w=8.1u  l=8.1u
-xl1db p1d_b  0  cap_cmim w=8.1u  l=8.1u
-xl2   p2     0  cap_cmim w=10u   l=10u
-xl2b  p2_b   0  cap_cmim w=10u   l=10u
-xl2d  p2d    0  cap_cmim w=6.3u  l=6.3u
-xl2db p2d_b  0  cap_cmim w=6.3u  l=6.3u
-xlri  rsti   0  cap_cmim w=8.1u  l=8.1u
-xlrib rsti_b 0  cap_cmim w=8.1u  l=8.1u
-xlrcb rstc_b 0  cap_cmim w=3.6u  l=3.6u
+xlp1s   half p1    half 0   sg13_lv_nmos w=62u l=0.3u ng=20
+xlp1in  0    p1    0    0   sg13_lv_nmos w=0.5u l=0.13u
+xlp1ip  vdd  p1    vdd  vdd sg13_lv_pmos w=1u l=0.13u
+xlp1h   0    p1    0    0   sg13_hv_nmos w=4u l=0.45u
+xwp1    p1   0     cap_cmim w=3.65u l=3.65u
+xlp1bg  half p1_b  half vdd sg13_lv_pmos w=2u l=0.3u
+xlp1bo  half p1_b  half vdd sg13_lv_pmos w=4u l=0.13u
+xwp1b   p1_b 0     cap_cmim w=3.65u l=3.65u
+xlp1ds  half p1d   half 0   sg13_lv_nmos w=8u l=0.3u
+xlp1dn  0    p1d   0    0   sg13_lv_nmos w=2u l=0.13u
+xlp1dp  vdd  p1d   vdd  vdd sg13_lv_pmos w=4u l=0.13u
+xwp1d   p1d  0     cap_cmim w=2.58u l=2.58u
+xlp1dbs half p1d_b half vdd sg13_lv_pmos w=16u l=0.3u ng=4
+xlp1dbo 0    p1d_b 0    0   sg13_lv_nmos w=2u l=0.13u
+xlp1dbn 0    p1d_b 0    0   sg13_lv_nmos w=2u l=0.13u
+xlp1dbp vdd  p1d_b vdd  vdd sg13_lv_pmos w=4u l=0.13u
+xwp1db  p1d_b 0    cap_cmim w=2.58u l=2.58u
+xlp2s   half p2    half 0   sg13_lv_nmos w=54u l=0.3u ng=18
+xlp2in  0    p2    0    0   sg13_lv_nmos w=0.5u l=0.13u
+xlp2ip  vdd  p2    vdd  vdd sg13_lv_pmos w=1u l=0.13u
+xlp2h   0    p2    0    0   sg13_hv_nmos w=4u l=0.45u
+xwp2    p2   0     cap_cmim w=3.65u l=3.65u
+xlp2bo  half p2_b  half vdd sg13_lv_pmos w=4u l=0.13u
+xwp2b   p2_b 0     cap_cmim w=3.65u l=3.65u
+xlp2ds  half p2d   half 0   sg13_lv_nmos w=16u l=0.3u ng=4
+xlp2dn  0    p2d   0    0   sg13_lv_nmos w=2u l=0.13u
+xlp2dp  vdd  p2d   vdd  vdd sg13_lv_pmos w=2u l=0.13u
+xwp2d   p2d  0     cap_cmim w=2.58u l=2.58u
+xlrsi   half rsti  half 0   sg13_lv_nmos w=14u l=0.3u ng=6
+xwrsi   rsti 0     cap_cmim w=3.65u l=3.65u
+xwrsc   rstc 0     cap_cmim w=1.83u l=1.83u
 
-* bias inputs of the other blocks
-xd1   ib_ota1 ib_ota1 vdd vdd sg13_lv_pmos w=2u l=1u
-xd2   ib_ota2 ib_ota2 vdd vdd sg13_lv_pmos w=2u l=1u
-xd4   ib_smp  ib_smp  vdd vdd sg13_lv_pmos w=0.5u l=2u
+* bias inputs of the OTAs and the sampler, as in the bias bench
+xd1   ib_ota1 ib_ota1 vdd vdd sg13_lv_pmos w=7.6u l=1u ng=2
+xe1   ib_ota1 en      vdd vdd sg13_lv_pmos w=1u l=0.13u
+xd2   ib_ota2 ib_ota2 vdd vdd sg13_lv_pmos w=7.6u l=1u ng=2
+xe2   ib_ota2 en      vdd vdd sg13_lv_pmos w=1u l=0.13u
+xd4c  ref  vdd  ib_smp 0    sg13_hv_nmos w=20u l=0.5u
+xd4d  ref  ref  vdbl   vdbl sg13_hv_pmos w=1u l=2u ng=1
 
 * DAC drive inputs on q and q_b, not built yet: an inverter each and wire
 xqn   qd   q    0    0   sg13_lv_nmos w=0.5u l=0.13u
@@ -145,6 +186,50 @@ echo kickback_mv = $&kickback_mv
 echo kickback_side_mv = $&kickback_side_mv
 echo q_preset_ok = $&q_preset_ok
 echo idd_ua = $&idd_ua
+
+* ---------------------------------------------------------------------------
+* Input offset
+* ---------------------------------------------------------------------------
+* Bisection over trial on the first free decision (0.8 us with rst at 105 ns),
+* where the pattern gives -1 mV, so offset = trial - 1 mV at the threshold.
+* The bracket must hold one decision each way and every decision must be
+* at a CMOS level, or no figure is given. A transient that fails leaves q
+* undefined, which counts as undecided.
+set lower = -31m
+set upper = 33m
+set seen_low = 0
+set seen_high = 0
+set clean = 1
+alterparam rst_fall = 105n
+repeat 8
+  let middle = ($lower + $upper)/2
+  set middle = "$&middle"
+  alterparam trial = $middle
+  reset
+  tran 1n 960n
+  let qhigh = 0.9*v(vdd)[0]
+  let qlow  = 0.1*v(vdd)[0]
+  meas tran qtrial find v(q) at=950n > /dev/null
+  echo offset search: trial $middle gives q at $&qtrial V
+  set decided = 0
+  if qtrial gt qhigh
+    set upper = "$middle"
+    set seen_high = 1
+    set decided = 1
+  end
+  if qtrial lt qlow
+    set lower = "$middle"
+    set seen_low = 1
+    set decided = 1
+  end
+  if $decided = 0
+    set clean = 0
+  end
+end
+if ($seen_low = 1) & ($seen_high = 1) & ($clean = 1)
+  let offset_mv = 1e3*(($lower + $upper)/2 - 1m)
+  echo offset_mv = $&offset_mv
+end
 .endc
 
 .end

@@ -41,13 +41,13 @@ xsui   pg      su     ng     vss sg13_lv_nmos w=0.5u l=0.5u    $ 0.5u/0.5u: inje
 * Outputs
 * ---------------------------------------------------------------------------
 
-xo1    c1      ng     vss    vss sg13_lv_nmos w=20u l=2u ng=10 $ copy of m1: 5 uA
+xo1    c1      ng     vss    vss sg13_lv_nmos w=22u l=2u ng=11 $ 1.1 x m1: 5.5 uA, 4.7 uA at ss for the OTA slew
 xo1c   ib_ota1 vcn    c1     vss sg13_lv_nmos w=4u l=0.5u      $ cascode: flat from 0.3 V
-xo2    c2      ng     vss    vss sg13_lv_nmos w=20u l=2u ng=10 $ copy of m1: 5 uA
+xo2    c2      ng     vss    vss sg13_lv_nmos w=22u l=2u ng=11 $ 1.1 x m1: 5.5 uA, 4.7 uA at ss for the OTA slew
 xo2c   ib_ota2 vcn    c2     vss sg13_lv_nmos w=4u l=0.5u      $ cascode: flat from 0.3 V
 xo3    c3      ng     vss    vss sg13_lv_nmos w=20u l=2u ng=10 $ copy of m1: 5 uA
 xo3c   ib_cmp  vcn    c3     vss sg13_lv_nmos w=4u l=0.5u      $ cascode: flat from 0.3 V
 xo4    c4      ng     vss    vss sg13_lv_nmos w=2u l=2u        $ one finger of m1: 0.5 uA
-xo4c   ib_smp  vcn    c4     vss sg13_lv_nmos w=0.4u l=0.5u    $ cascode: flat from 0.3 V
+xo4c   ib_smp  vcn    c4     vss sg13_lv_nmos w=0.4u l=0.5u    $ cascode: within 2 % down to 0.17 V at ss (bias bench)
 
 .ends levelgate_bias

@@ -11,12 +11,15 @@ xclkp  clk_b  clk    vdd    vdd sg13_lv_pmos w=1.2u l=0.13u  $ 1.2u: pmos/nmos m
 xclin  clk_i  clk_b  vss    vss sg13_lv_nmos w=0.3u l=0.13u  $ 0.3u: two flip-flop gates
 xclip  clk_i  clk_b  vdd    vdd sg13_lv_pmos w=0.6u l=0.13u  $ 0.6u: two flip-flop gates
 
-* The non-overlap and delayed-phase edges are timed by rppd against gate
-* capacitance. Over the corners and the crossings of temperature and supply
-* a transistor delay spreads by 3x and an rsil delay by 2.4x, both slowest
-* when hot, while rppd has 170 ppm/K and no supply dependence. A gate
-* capacitor varies less with process than cap_cmim (10 %), and it stays in
-* inversion because each ramp ends near mid-supply.
+* The non-overlap and delayed-phase edges are timed by rppd. The weak
+* transistors of the first cut gave a p1d delay of 1.6 ns to 5.1 ns over the
+* corners and crossings (clockgen bench), and rsil has 3100 ppm/K, both slow
+* when hot, while rppd has 170 ppm/K and no supply dependence. The p1d and
+* p2d ramps charge NMOS gate capacitance, which varies less with process
+* than cap_cmim (10 %) and stays inverted down to mid-supply. The
+* non-overlap ramps keep cap_cmim, because a PMOS gate capacitor there
+* stopped the comparator bench's transients with a timestep too small on the
+* inverter that follows it.
 
 * ---------------------------------------------------------------------------
 * Phase 1
@@ -35,7 +38,7 @@ xg1p3  g1     en     vdd    vdd sg13_lv_pmos w=0.5u l=0.13u  $ 0.5u: fall edge i
 xs1n   s1     g1     vss    vss sg13_lv_nmos w=0.6u l=0.13u  $ 0.6u: fast reset
 xs1p   s1r    g1     vdd    vdd sg13_lv_pmos w=2u l=0.13u    $ 2u: small against the resistor
 xs1r   s1     s1r    vss    rppd w=0.5u l=90u                $ 47 kohm: with 100 fF, 4.7 ns
-xs1c   vdd    s1     vdd    vdd sg13_lv_pmos w=4u l=2u       $ 100 fF, inverted over the whole ramp
+xs1c   s1     vss    cap_cmim w=8.2u l=8.2u                  $ 100 fF
 
 * p1 drivers
 xa1n   a1     s1     vss    vss sg13_lv_nmos w=0.6u l=0.13u  $ 0.6u: drives p1 and the p1d delay
@@ -49,7 +52,7 @@ xp1bp  p1_b   p1     vdd    vdd sg13_lv_pmos w=1u l=0.13u    $ 1u: 40 fF in unde
 xd1n   d1r    a1     vss    vss sg13_lv_nmos w=2u l=0.13u    $ 2u: small against the resistor
 xd1r   d1     d1r    vss    rppd w=0.5u l=73u                $ 38 kohm: with 100 fF, 2.6 ns to mid-supply
 xd1p   d1     a1     vdd    vdd sg13_lv_pmos w=0.5u l=0.13u  $ 0.5u: p1d rises soon after p1
-xd1c   vss    d1     vss    vss sg13_lv_nmos w=4u l=2u       $ 100 fF, inverted over the whole ramp
+xd1c   vss    d1     vss    vss sg13_lv_nmos w=4u l=2u       $ 100 fF, inverted down to mid-supply
 
 * p1d drivers
 xe1n   e1     d1     vss    vss sg13_lv_nmos w=0.2u l=0.13u  $ 0.2u: threshold above mid-supply
@@ -75,7 +78,7 @@ xg2p3  g2     en     vdd    vdd sg13_lv_pmos w=0.5u l=0.13u  $ 0.5u: fall edge i
 xs2n   s2     g2     vss    vss sg13_lv_nmos w=0.6u l=0.13u  $ 0.6u: fast reset
 xs2p   s2r    g2     vdd    vdd sg13_lv_pmos w=2u l=0.13u    $ 2u: small against the resistor
 xs2r   s2     s2r    vss    rppd w=0.5u l=90u                $ 47 kohm: with 100 fF, 4.7 ns
-xs2c   vdd    s2     vdd    vdd sg13_lv_pmos w=4u l=2u       $ 100 fF, inverted over the whole ramp
+xs2c   s2     vss    cap_cmim w=8.2u l=8.2u                  $ 100 fF
 
 * p2 drivers
 xa2n   a2     s2     vss    vss sg13_lv_nmos w=0.6u l=0.13u  $ 0.6u: drives p2 and the p2d delay
@@ -89,7 +92,7 @@ xp2bp  p2_b   p2     vdd    vdd sg13_lv_pmos w=1u l=0.13u    $ 1u: 30 fF in unde
 xd2n   d2r    a2     vss    vss sg13_lv_nmos w=2u l=0.13u    $ 2u: small against the resistor
 xd2r   d2     d2r    vss    rppd w=0.5u l=73u                $ 38 kohm: with 100 fF, 2.6 ns to mid-supply
 xd2p   d2     a2     vdd    vdd sg13_lv_pmos w=0.5u l=0.13u  $ 0.5u: p2d rises soon after p2
-xd2c   vss    d2     vss    vss sg13_lv_nmos w=4u l=2u       $ 100 fF, inverted over the whole ramp
+xd2c   vss    d2     vss    vss sg13_lv_nmos w=4u l=2u       $ 100 fF, inverted down to mid-supply
 
 * p2d drivers
 xe2n   e2     d2     vss    vss sg13_lv_nmos w=0.2u l=0.13u  $ 0.2u: threshold above mid-supply

@@ -1,36 +1,22 @@
-OTA settling of the worst stage-1 packet at 12 ns non-overlap
+OTA settling of the worst packets of both stages at 12 ns non-overlap
 
 * ---------------------------------------------------------------------------
-* ota_settle.sp    Slewing and settling of levelgate_ota in stage 1
+* ota_settle.sp    Slewing and settling of levelgate_ota in both stages
 * ---------------------------------------------------------------------------
 
 * x1 is set to 0.185 V by a packet with u = 0.14 V and v = -1, then the
 * packet u = +0.5, v = -1 takes it to its extreme of 0.41 V differential.
 * The top plates of Cs1 jump from vin to vrefn as p2 starts, which kicks
-* each summing node by about 0.34 V. A second run holds that last p2 for
-* 2 us and gives the settled value.
+* each summing node by about 0.34 V. In the same p2 stage 2 takes its
+* largest packet, b2 x1 - a2 v = 0.093 V + 0.15 V = 0.243 V, from the
+* 0.185 V that Cs2 sampled. A second run holds that last p2 for 2 us and
+* gives the settled values.
 
 * The phases come from pulse sources, not from levelgate_clockgen, because
-* this packet is judged at the longest non-overlap the timing allows (12 ns)
-* and the shortest phase (185 ns).
+* these packets are judged at the longest non-overlap the timing allows
+* (12 ns) and the shortest phase (185 ns).
 
 .param plast = 184n
-
-.subckt tg a b on off vdd vss
-xn     a on  b vss sg13_lv_nmos w=4u l=0.3u
-xp     a off b vdd sg13_lv_pmos w=8u l=0.3u ng=2
-.ends tg
-
-.subckt tgs a b on off vdd vss
-xn     a on  b vss sg13_lv_nmos w=0.5u l=0.3u
-xp     a off b vdd sg13_lv_pmos w=1u l=0.3u
-.ends tgs
-
-* stand-in for the compensated sampling switch, about 2 kohm at vcm
-.subckt tgin a b on off vdd vss
-xn     a on  b vss sg13_lv_nmos w=8u l=0.3u ng=2
-xp     a off b vdd sg13_lv_pmos w=8u l=0.13u ng=2
-.ends tgin
 
 * ---------------------------------------------------------------------------
 * Supplies, references, input
@@ -39,6 +25,8 @@ xp     a off b vdd sg13_lv_pmos w=8u l=0.13u ng=2
 vsup   vdd    0      {vdd}
 vcms   vcm_s  0      {vcm}
 rcm    vcm_s  vcm    50
+* on-chip decoupling of vcm, as in levelgate_modulator
+xcvcm  vcm    0      cap_cmim w=36u l=36u
 vrps   vrp_s  0      {vcm+0.3}
 rrp    vrp_s  vrefp  50
 vrns   vrn_s  0      {vcm-0.3}
@@ -55,9 +43,6 @@ ren    en_s   en     50
 * ---------------------------------------------------------------------------
 
 xbias  vdd 0 en ib1 ib2 ibc ibs levelgate_bias
-* comparator and sampler inputs stood in by their diode loads
-xlbc   ibc ibc vdd vdd sg13_lv_pmos w=2u l=1u
-xlbs   ibs ibs vdd vdd sg13_lv_pmos w=0.5u l=1u
 
 * ---------------------------------------------------------------------------
 * Clocks, 400 ns, 3 ns phase delay, 12 ns non-overlap
@@ -88,6 +73,8 @@ vdp    dp_s   0      0
 vdpb   dpb_s  0      {vdd}
 vrst   rst_s  0      pwl(0 {vdd} 1599n {vdd} 1600n 0)
 vrstb  rstb_s 0      pwl(0 0 1599n 0 1600n {vdd})
+* the comparator preset is released one cycle after the integrators
+vrstc  rstc_s 0      pwl(0 {vdd} 1999n {vdd} 2000n 0)
 rp1    p1_s   p1     50
 rp1b   p1b_s  p1_b   50
 rp1d   p1d_s  p1d    50
@@ -101,100 +88,110 @@ rdn    dn_s   dacn   50
 rdnb   dnb_s  dacn_b 50
 rrst   rst_s  rsti   50
 rrstb  rstb_s rsti_b 50
+rrstc  rstc_s rstc   50
 
 * ---------------------------------------------------------------------------
-* Stage 1, as levelgate_integrator1 without its sampler
+* Stage 1
 * ---------------------------------------------------------------------------
 
+xsmp   vdd 0 en vinp vinn p1 p2 p1d p1d_b ibs t1p t1n b1p b1n levelgate_sampler
+xnet1  vdd 0 vrefp vrefn vcm t1p t1n b1p b1n s1n s1p x1p x1n x2p x2n rsti
++ p1 p1_b p2 dacp dacp_b dacn dacn_b levelgate_network1
 xota1  vdd 0 s1n s1p x1p x1n vcm ib1 en rsti p1 p1_b p2 p2_b levelgate_ota
 
-* Cs1 with the sampling switch stand-in
-xcs1p  t1p b1p cap_cmim w=25.8u l=25.8u
-xcs1n  t1n b1n cap_cmim w=25.8u l=25.8u
-xs1ip  t1p vinp p1d p1d_b vdd 0 tgin
-xs1in  t1n vinn p1d p1d_b vdd 0 tgin
-
-* bottom plates
-xb1vp  b1p p1 vcm 0   sg13_lv_nmos w=16u l=0.3u ng=4
-xb1vn  b1n p1 vcm 0   sg13_lv_nmos w=16u l=0.3u ng=4
-xb1sp  b1p p2 s1p 0   sg13_lv_nmos w=16u l=0.3u ng=4
-xb1sn  b1n p2 s1n 0   sg13_lv_nmos w=16u l=0.3u ng=4
-
-* DAC on the top plates
-xd1pp  t1p dacp_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xd1pn  t1p dacn   vrefn 0   sg13_lv_nmos w=4u l=0.13u
-xd1nn  t1n dacp   vrefn 0   sg13_lv_nmos w=4u l=0.13u
-xd1np  t1n dacn_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2
-
-* Ci1 and reset
-xci1p  x1p s1p cap_cmim w=51.6u l=51.6u
-xci1n  x1n s1n cap_cmim w=51.6u l=51.6u
-xr1p   x1p rsti s1p 0 sg13_lv_nmos w=4u l=0.3u
-xr1n   x1n rsti s1n 0 sg13_lv_nmos w=4u l=0.3u
-
-* resonator capacitor, x2 of each side into the other summing node
-xcgp   gtp gbp cap_cmim w=2.06u l=2.06u
-xcgn   gtn gbn cap_cmim w=2.06u l=2.06u
-xgtp   gtp x2p p1 p1_b vdd 0 tgs
-xgtn   gtn x2n p1 p1_b vdd 0 tgs
-xgbpv  gbp p1 vcm 0 sg13_lv_nmos w=0.5u l=0.3u
-xgbnv  gbn p1 vcm 0 sg13_lv_nmos w=0.5u l=0.3u
-xgtpv  gtp p2 vcm 0 sg13_lv_nmos w=0.5u l=0.3u
-xgtnv  gtn p2 vcm 0 sg13_lv_nmos w=0.5u l=0.3u
-xgbps  gbp p2 s1n 0 sg13_lv_nmos w=0.5u l=0.3u
-xgbns  gbn p2 s1p 0 sg13_lv_nmos w=0.5u l=0.3u
-
-* wire estimates
-cw1sp  s1p 0 5f
-cw1sn  s1n 0 5f
-cw1op  x1p 0 10f
-cw1on  x1n 0 10f
-
 * ---------------------------------------------------------------------------
-* Stage-2 input as the p1 load, its OTA stood in by vcm
+* Stage 2 and the comparator
 * ---------------------------------------------------------------------------
 
-vx2p   x2p    vcm    0
-vx2n   x2n    vcm    0
-xcs2p  t2p b2p cap_cmim w=18.2u l=18.2u
-xcs2n  t2n b2n cap_cmim w=18.2u l=18.2u
-xt2p   t2p x1p p1d p1d_b vdd 0 tg
-xt2n   t2n x1n p1d p1d_b vdd 0 tg
-xt2pv  t2p p2d vcm 0 sg13_lv_nmos w=8u l=0.3u ng=2
-xt2nv  t2n p2d vcm 0 sg13_lv_nmos w=8u l=0.3u ng=2
-xb2vp  b2p p1 vcm 0 sg13_lv_nmos w=8u l=0.3u ng=2
-xb2vn  b2n p1 vcm 0 sg13_lv_nmos w=8u l=0.3u ng=2
-xb2sp  b2p p2 vcm 0 sg13_lv_nmos w=8u l=0.3u ng=2
-xb2sn  b2n p2 vcm 0 sg13_lv_nmos w=8u l=0.3u ng=2
+xnet2  vdd 0 x1p x1n vrefp vrefn vcm s2n s2p x2p x2n rsti p1 p1d p1d_b
++ p2 p2d dacp dacp_b dacn dacn_b levelgate_network2
+xota2  vdd 0 s2n s2p x2p x2n vcm ib2 en rsti p1 p1_b p2 p2_b levelgate_ota
+xcmp   vdd 0 x2p x2n p1 p1_b ibc rstc q q_b levelgate_comparator
 
 * ---------------------------------------------------------------------------
-* Start-up guess for the CMFB node, settled by the four reset cycles
+* Start-up guess for the CMFB nodes and reference gates
 * ---------------------------------------------------------------------------
 
-.ic v(xota1.cmfb)={0.6*vcm}
+* settled by the four reset cycles
+.ic v(xota1.cmfb)={0.6*vcm} v(xota2.cmfb)={0.6*vcm}
+.ic v(xbias.ng)={0.5*vcm} v(xbias.pg)={vdd-0.5}
+
+* At the default reltol one mismatch sample stalled on vcm a few ns after a
+* clk edge, as the modulator bench does.
+.options reltol=5e-4
 
 .control
-save v(x1p) v(x1n)
+let reached = 0
+save v(x1p) v(x1n) v(x2p) v(x2n)
 tran 1n 2390n 0 1n
 rusage totiter tranpoints loadtime
-let od = v(x1p) - v(x1n)
-meas tran before find od at=1985n > /dev/null
-meas tran after find od at=2385n > /dev/null
+meas tran reached find time at=2389n > /dev/null
+if reached < 2380n
+  echo "the transient stopped early"
+  quit 1
+end
 
 * The kick is a fast step against the packet, so the largest slope in the
 * packet's own direction is the OTA slewing.
-let slope = deriv(od) / 1e6
-meas tran slew_v_per_us max slope from=2200n to=2385n
-set after = "$&after"
-set before = "$&before"
+let od1 = v(x1p) - v(x1n)
+let slope = deriv(od1) / 1e6
+meas tran slew_v_per_us max slope from=2200n to=2385n > /dev/null
+echo "slew_v_per_us = $&slew_v_per_us"
+
+* meas rounds to six digits, too coarse for the residuals, so the values
+* are read from a copy of the run on a 1 ns grid, where index k is k ns.
+let od2 = v(x2p) - v(x2n)
+linearize od1 od2
+set short = $curplot
+let before1 = od1[1985]
+let after1 = od1[2385]
+let before2 = od2[1985]
+let after2 = od2[2385]
+let packet_v = after1 - before1
+let packet_stage2_v = after2 - before2
+echo "packet_v = $&packet_v"
+echo "packet_stage2_v = $&packet_stage2_v"
 
 alterparam plast = 2000n
 reset
 tran 1n 4200n 0 1n
-let od = v(x1p) - v(x1n)
-meas tran final find od at=4185n > /dev/null
-let settle_error = abs($after - final) / abs(final - $before)
+meas tran reached find time at=4199n > /dev/null
+if reached < 4190n
+  echo "the transient stopped early"
+  quit 1
+end
+let od1 = v(x1p) - v(x1n)
+let od2 = v(x2p) - v(x2n)
+linearize od1 od2
+let final1 = od1[4185]
+let final2 = od2[4185]
+let settle_error = abs({$short}.after1 - final1) / abs(final1 - {$short}.before1)
+let settle_error_stage2 = abs({$short}.after2 - final2) / abs(final2 - {$short}.before2)
 echo "settle_error = $&settle_error"
+echo "settle_error_stage2 = $&settle_error_stage2"
+
+* Gain-bandwidth from the linear tail of each packet, where the error falls
+* from 1e-2 to 1e-3 of the step: GBW = ln 10 / (2 pi beta dt). beta is the
+* capacitor ratio of the phase (Ci over Ci, Cs and Cg or Cdac2), so the
+* input capacitance of the OTA shows as a lower GBW.
+let error1 = abs(od1 - final1) / abs(final1 - {$short}.before1)
+let error2 = abs(od2 - final2) / abs(final2 - {$short}.before2)
+let t1a = -1
+let t1b = -1
+let t2a = -1
+let t2b = -1
+meas tran t1a when error1 = 1e-2 cross=last from=2200n to=2800n > /dev/null
+meas tran t1b when error1 = 1e-3 cross=last from=2200n to=2800n > /dev/null
+meas tran t2a when error2 = 1e-2 cross=last from=2200n to=2800n > /dev/null
+meas tran t2b when error2 = 1e-3 cross=last from=2200n to=2800n > /dev/null
+if (t1a > 0) & (t1b > t1a)
+  let gbw_mhz = ln(10) / (2 * pi * (4 / (4 + 1 + 0.0067)) * (t1b - t1a)) / 1e6
+  echo "gbw_mhz = $&gbw_mhz"
+end
+if (t2a > 0) & (t2b > t2a)
+  let gbw_mhz_stage2 = ln(10) / (2 * pi * (1 / (1 + 0.5 + 0.25)) * (t2b - t2a)) / 1e6
+  echo "gbw_mhz_stage2 = $&gbw_mhz_stage2"
+end
 .endc
 
 .end

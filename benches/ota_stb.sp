@@ -11,22 +11,6 @@ OTA loop gain on both integrator loads, differential and common mode
 * the coupling is the sinks' transconductance, and
 * T = -Yno (Yon - Yno) / (Ynn Yoo - Yno^2).
 
-.subckt tg a b on off vdd vss
-xn     a on  b vss sg13_lv_nmos w=4u l=0.3u
-xp     a off b vdd sg13_lv_pmos w=8u l=0.3u ng=2
-.ends tg
-
-.subckt tgs a b on off vdd vss
-xn     a on  b vss sg13_lv_nmos w=0.5u l=0.3u
-xp     a off b vdd sg13_lv_pmos w=1u l=0.3u
-.ends tgs
-
-* stand-in for the compensated sampling switch, about 2 kohm at vcm
-.subckt tgin a b on off vdd vss
-xn     a on  b vss sg13_lv_nmos w=8u l=0.3u ng=2
-xp     a off b vdd sg13_lv_pmos w=8u l=0.13u ng=2
-.ends tgin
-
 * ---------------------------------------------------------------------------
 * Supplies, references, input
 * ---------------------------------------------------------------------------
@@ -34,6 +18,8 @@ xp     a off b vdd sg13_lv_pmos w=8u l=0.13u ng=2
 vsup   vdd    0      {vdd}
 vcms   vcm_s  0      {vcm}
 rcm    vcm_s  vcm    50
+* on-chip decoupling of vcm, as in levelgate_modulator
+xcvcm  vcm    0      cap_cmim w=36u l=36u
 vrps   vrp_s  0      {vcm+0.3}
 rrp    vrp_s  vrefp  50
 vrns   vrn_s  0      {vcm-0.3}
@@ -50,9 +36,6 @@ ren    en_s   en     50
 * ---------------------------------------------------------------------------
 
 xbias  vdd 0 en ib1 ib2 ibc ibs levelgate_bias
-* comparator and sampler inputs stood in by their diode loads
-xlbc   ibc ibc vdd vdd sg13_lv_pmos w=2u l=1u
-xlbs   ibs ibs vdd vdd sg13_lv_pmos w=0.5u l=1u
 
 * ---------------------------------------------------------------------------
 * Clocks
@@ -78,108 +61,34 @@ rdn    dn_s   dacn   50
 rdnb   dnb_s  dacn_b 50
 
 * ---------------------------------------------------------------------------
-* Stage 1, as levelgate_integrator1 without its sampler
+* Stage 1
 * ---------------------------------------------------------------------------
 
+xsmp   vdd 0 en vinp vinn p1 p2 p1d p1d_b ibs t1p t1n b1p b1n levelgate_sampler
+xnet1  vdd 0 vrefp vrefn vcm t1p t1n b1p b1n s1n s1p x1p x1n x2p x2n rsti
++ p1 p1_b p2 dacp dacp_b dacn dacn_b levelgate_network1
 xota1  vdd 0 g1n g1p x1p x1n vcm ib1 en rsti p1 p1_b p2 p2_b levelgate_ota
+
 * loop-break probes at the OTA inputs
 vz1p   g1p s1p dc 0 ac 0
 vz1n   g1n s1n dc 0 ac 0 180
 iz1p   0 g1p dc 0 ac 0
 iz1n   0 g1n dc 0 ac 0 180
 
-* Cs1 with the sampling switch stand-in
-xcs1p  t1p b1p cap_cmim w=25.8u l=25.8u
-xcs1n  t1n b1n cap_cmim w=25.8u l=25.8u
-xs1ip  t1p vinp p1d p1d_b vdd 0 tgin
-xs1in  t1n vinn p1d p1d_b vdd 0 tgin
-
-* bottom plates
-xb1vp  b1p p1 vcm 0   sg13_lv_nmos w=16u l=0.3u ng=4
-xb1vn  b1n p1 vcm 0   sg13_lv_nmos w=16u l=0.3u ng=4
-xb1sp  b1p p2 s1p 0   sg13_lv_nmos w=16u l=0.3u ng=4
-xb1sn  b1n p2 s1n 0   sg13_lv_nmos w=16u l=0.3u ng=4
-
-* DAC on the top plates
-xd1pp  t1p dacp_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xd1pn  t1p dacn   vrefn 0   sg13_lv_nmos w=4u l=0.13u
-xd1nn  t1n dacp   vrefn 0   sg13_lv_nmos w=4u l=0.13u
-xd1np  t1n dacn_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2
-
-* Ci1 and reset
-xci1p  x1p s1p cap_cmim w=51.6u l=51.6u
-xci1n  x1n s1n cap_cmim w=51.6u l=51.6u
-xr1p   x1p rsti s1p 0 sg13_lv_nmos w=4u l=0.3u
-xr1n   x1n rsti s1n 0 sg13_lv_nmos w=4u l=0.3u
-
-* resonator capacitor, x2 of each side into the other summing node
-xcgp   gtp gbp cap_cmim w=2.06u l=2.06u
-xcgn   gtn gbn cap_cmim w=2.06u l=2.06u
-xgtp   gtp x2p p1 p1_b vdd 0 tgs
-xgtn   gtn x2n p1 p1_b vdd 0 tgs
-xgbpv  gbp p1 vcm 0 sg13_lv_nmos w=0.5u l=0.3u
-xgbnv  gbn p1 vcm 0 sg13_lv_nmos w=0.5u l=0.3u
-xgtpv  gtp p2 vcm 0 sg13_lv_nmos w=0.5u l=0.3u
-xgtnv  gtn p2 vcm 0 sg13_lv_nmos w=0.5u l=0.3u
-xgbps  gbp p2 s1n 0 sg13_lv_nmos w=0.5u l=0.3u
-xgbns  gbn p2 s1p 0 sg13_lv_nmos w=0.5u l=0.3u
-
-* wire estimates
-cw1sp  s1p 0 5f
-cw1sn  s1n 0 5f
-cw1op  x1p 0 10f
-cw1on  x1n 0 10f
-
 * ---------------------------------------------------------------------------
-* Stage 2, as levelgate_integrator2
+* Stage 2 and the comparator
 * ---------------------------------------------------------------------------
 
+xnet2  vdd 0 x1p x1n vrefp vrefn vcm s2n s2p x2p x2n rsti p1 p1d p1d_b
++ p2 p2d dacp dacp_b dacn dacn_b levelgate_network2
 xota2  vdd 0 g2n g2p x2p x2n vcm ib2 en rsti p1 p1_b p2 p2_b levelgate_ota
+xcmp   vdd 0 x2p x2n p1 p1_b ibc rstc q q_b levelgate_comparator
+
 * loop-break probes at the OTA inputs
 vz2p   g2p s2p dc 0 ac 0
 vz2n   g2n s2n dc 0 ac 0 180
 iz2p   0 g2p dc 0 ac 0
 iz2n   0 g2n dc 0 ac 0 180
-
-* Cs2 samples x1
-xcs2p  t2p b2p cap_cmim w=18.2u l=18.2u
-xcs2n  t2n b2n cap_cmim w=18.2u l=18.2u
-xt2p   t2p x1p p1d p1d_b vdd 0 tg
-xt2n   t2n x1n p1d p1d_b vdd 0 tg
-xt2pv  t2p p2d vcm 0 sg13_lv_nmos w=8u l=0.3u ng=2
-xt2nv  t2n p2d vcm 0 sg13_lv_nmos w=8u l=0.3u ng=2
-
-* Cdac2 on the same bottom plates
-xcd2p  h2p b2p cap_cmim w=12.86u l=12.86u
-xcd2n  h2n b2n cap_cmim w=12.86u l=12.86u
-xh2pv  h2p p1 vcm 0 sg13_lv_nmos w=4u l=0.3u
-xh2nv  h2n p1 vcm 0 sg13_lv_nmos w=4u l=0.3u
-xh2pp  h2p dacp_b vrefp vdd sg13_lv_pmos w=2u l=0.13u
-xh2pn  h2p dacn   vrefn 0   sg13_lv_nmos w=1u l=0.13u
-xh2nn  h2n dacp   vrefn 0   sg13_lv_nmos w=1u l=0.13u
-xh2np  h2n dacn_b vrefp vdd sg13_lv_pmos w=2u l=0.13u
-
-* bottom plates
-xb2vp  b2p p1 vcm 0 sg13_lv_nmos w=8u l=0.3u ng=2
-xb2vn  b2n p1 vcm 0 sg13_lv_nmos w=8u l=0.3u ng=2
-xb2sp  b2p p2 s2p 0 sg13_lv_nmos w=8u l=0.3u ng=2
-xb2sn  b2n p2 s2n 0 sg13_lv_nmos w=8u l=0.3u ng=2
-
-* Ci2 and reset
-xci2p  x2p s2p cap_cmim w=25.77u l=25.77u
-xci2n  x2n s2n cap_cmim w=25.77u l=25.77u
-xr2p   x2p rsti s2p 0 sg13_lv_nmos w=2u l=0.3u
-xr2n   x2n rsti s2n 0 sg13_lv_nmos w=2u l=0.3u
-
-* comparator preamplifier gates, about 20 fF each
-xcmpp  0 x2p 0 0 sg13_lv_nmos w=3u l=0.5u
-xcmpn  0 x2n 0 0 sg13_lv_nmos w=3u l=0.5u
-
-* wire estimates
-cw2sp  s2p 0 5f
-cw2sn  s2n 0 5f
-cw2op  x2p 0 10f
-cw2on  x2n 0 10f
 
 * ---------------------------------------------------------------------------
 * DC holds and CM forcing
@@ -215,6 +124,15 @@ rhbn   mbn  hbn  1e12
 rhbp   mbp  hbp  1e12
 vhbn   hbn  0    {0.5*vcm}
 vhbp   hbp  0    {vdd-0.5}
+
+* The doubler's flying nodes have no DC path while the phases stand still,
+* and with only the output held the operating point at ss failed.
+lhfa   xsmp.fa mfa 1G
+lhfb   xsmp.fb mfb 1G
+rhfa   mfa  hfa  1e12
+rhfb   mfb  hfb  1e12
+vhfa   hfa  0    {2*vdd-0.1}
+vhfb   hfb  0    {vdd}
 
 * The clock lines and the resets are held at their static levels for the
 * AC runs as well. Without them the operating point at ss, with the clock
@@ -257,16 +175,51 @@ vfn2   fn2  0    dc 0 ac 0
 vfo1   fo1  0    dc 0 ac 0
 vfo2   fo2  0    dc 0 ac 0
 
+* ---------------------------------------------------------------------------
+* Start of the run
+* ---------------------------------------------------------------------------
+
+* The summing and CMFB nodes have no DC path, and some mismatch samples found
+* no operating point, or stalled on vcm at the first step, until they were
+* given a start. At ss the reference gates need one as well.
+.ic v(xbias.ng)={0.5*vcm} v(xbias.pg)={vdd-0.5}
+.ic v(xota1.cmfb)={0.5*vcm} v(xota2.cmfb)={0.5*vcm} v(s1p)={vcm} v(s1n)={vcm}
++ v(s2p)={vcm} v(s2n)={vcm}
++ v(xota1.rtp)={vcm} v(xota1.rtn)={vcm} v(xota1.rbp)={0.5*vcm} v(xota1.rbn)={0.5*vcm}
++ v(xota2.rtp)={vcm} v(xota2.rtn)={vcm} v(xota2.rbp)={0.5*vcm} v(xota2.rbn)={0.5*vcm}
+
+* At the default reltol one mismatch sample stalled on vcm a few ns after a
+* clk edge, as the modulator bench does.
+.options reltol=5e-4
+
 .control
+let reached = 0
 save v(vdd) v(s1p) v(s1n) v(s2p) v(s2n) v(x1p) v(x1n) v(x2p) v(x2n)
-+ v(xota1.cmfb) v(xota2.cmfb) v(xbias.ng) v(xbias.pg) v(g1p) v(g1n) v(g2p) v(g2n)
++ v(xota1.cmfb) v(xota2.cmfb) v(xbias.ng) v(xbias.pg) v(xsmp.vdbl) v(xsmp.fa) v(xsmp.fb) v(g1p) v(g1n) v(g2p) v(g2n)
 + i(vz1p) i(vz1n) i(vz2p) i(vz2n) i(vfn1) i(vfn2) i(vfo1) i(vfo2)
 tran 2n 3200n 0 2n
 rusage totiter tranpoints loadtime
+meas tran reached find time at=3199n > /dev/null
+if reached < 3190n
+  echo "the transient stopped early"
+  quit 1
+end
+
+* With the sampler and the comparator in the deck the held operating point
+* at ss failed by gmin and source stepping alike and fell back to a
+* transient start, where the holds do not act. 1 Tohm on every node lets it
+* converge. It is set only now, because in the transient it stalls vcm.
+option rshunt=1e12
+
 let vdd_v = v(vdd)[0]
 set vdd_v = "$&vdd_v"
 
 * settled values at the ends of p1 and p2 of the last cycle
+meas tran settled_vdbl_p1 find v(xsmp.vdbl) at=2995n
+meas tran settled_fa_p1 find v(xsmp.fa) at=2995n
+set fa_p1 = "$&settled_fa_p1"
+meas tran settled_fb_p1 find v(xsmp.fb) at=2995n
+set fb_p1 = "$&settled_fb_p1"
 meas tran settled_bias_ng_p1 find v(xbias.ng) at=2995n
 set bias_ng_p1 = "$&settled_bias_ng_p1"
 meas tran settled_bias_pg_p1 find v(xbias.pg) at=2995n
@@ -291,6 +244,11 @@ meas tran settled_x2p_p1 find v(x2p) at=2995n
 set x2p_p1 = "$&settled_x2p_p1"
 meas tran settled_x2n_p1 find v(x2n) at=2995n
 set x2n_p1 = "$&settled_x2n_p1"
+meas tran settled_vdbl_p2 find v(xsmp.vdbl) at=3195n
+meas tran settled_fa_p2 find v(xsmp.fa) at=3195n
+set fa_p2 = "$&settled_fa_p2"
+meas tran settled_fb_p2 find v(xsmp.fb) at=3195n
+set fb_p2 = "$&settled_fb_p2"
 meas tran settled_bias_ng_p2 find v(xbias.ng) at=3195n
 set bias_ng_p2 = "$&settled_bias_ng_p2"
 meas tran settled_bias_pg_p2 find v(xbias.pg) at=3195n
@@ -324,6 +282,8 @@ alter rhc1 1
 alter rhc2 1
 alter rhbn 1
 alter rhbp 1
+alter rhfa 1
+alter rhfb 1
 alter rqp1 1
 alter rqp1d 1
 alter rqp2_b 1
@@ -347,6 +307,8 @@ foreach phase 1 2
     alter vhqb  dc = 0
     alter vdps  dc = 0
     alter vdpbs dc = $vdd_v
+    alter vhfa  dc = $fa_p1
+    alter vhfb  dc = $fb_p1
     alter vhbn  dc = $bias_ng_p1
     alter vhbp  dc = $bias_pg_p1
     alter vh1p  dc = $s1p_p1
@@ -356,6 +318,8 @@ foreach phase 1 2
     alter vhc1  dc = $cmfb1_p1
     alter vhc2  dc = $cmfb2_p1
     op
+    let held = v(xsmp.vdbl)
+    echo "held_vdbl_p1 = $&held"
     let held = v(xbias.ng)
     echo "held_bias_ng_p1 = $&held"
     let held = v(xbias.pg)
@@ -386,6 +350,8 @@ foreach phase 1 2
     alter vhqb  dc = $vdd_v
     alter vdps  dc = $vdd_v
     alter vdpbs dc = 0
+    alter vhfa  dc = $fa_p2
+    alter vhfb  dc = $fb_p2
     alter vhbn  dc = $bias_ng_p2
     alter vhbp  dc = $bias_pg_p2
     alter vh1p  dc = $s1p_p2
@@ -395,6 +361,8 @@ foreach phase 1 2
     alter vhc1  dc = $cmfb1_p2
     alter vhc2  dc = $cmfb2_p2
     op
+    let held = v(xsmp.vdbl)
+    echo "held_vdbl_p2 = $&held"
     let held = v(xbias.ng)
     echo "held_bias_ng_p2 = $&held"
     let held = v(xbias.pg)

@@ -78,9 +78,10 @@ CROSSBENCH  := bias clockgen comparator ota_stb switch resonator
 crossings: setup $(GDS)
 	mkdir -p build/crossings
 	-signoff sim $(CROSSCONFIG) $(CROSSBENCH) --corner $(CROSSINGS) --samples 0 \
-	  -j 6 --out build/crossings/blocks > build/crossings/blocks.log 2>&1
-	-signoff sim $(CROSSCONFIG) modulator --corner $(CROSSINGS) --at dc=0 --at rst_delay=20n \
-	  -j 6 --out build/crossings/modulator > build/crossings/modulator.log 2>&1
+	  -j 2 --out build/crossings/blocks > build/crossings/blocks.log 2>&1 & \
+	signoff sim $(CROSSCONFIG) modulator --corner $(CROSSINGS) --at dc=0 --at rst_delay=20n \
+	  -j 6 --out build/crossings/modulator > build/crossings/modulator.log 2>&1; \
+	wait
 	$(PYTHON) crossings/table.py --out doc/crossings.rst --corners $(CROSSINGS) \
 	  --command "make crossings (signoff sim $(CROSSCONFIG), benches $(CROSSBENCH) and modulator at dc = 0)" \
 	  build/crossings/blocks.log build/crossings/modulator.log

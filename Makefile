@@ -53,11 +53,13 @@ layout:
 # ---------------------------------------------------------------------------
 switch: setup $(GDS)
 	$(SIM) switch --corner $(CORNER)
+	$(SIM) switch_static --corner $(CORNER)
 
 opamp: setup $(GDS)
 	$(SIM) ota_ac --corner $(CORNER)
 	$(SIM) ota_stb --corner $(CORNER)
 	$(SIM) ota_cm --corner $(CORNER)
+	$(SIM) ota_noise --corner $(CORNER)
 	$(SIM) ota_settle --corner ss
 
 modulator: setup $(GDS)
@@ -88,7 +90,7 @@ crossings: setup $(GDS)
 
 # Input offsets of the comparator and both OTAs, 10 fixed-seed samples at tt
 offsets: setup $(GDS)
-	$(SIM) comparator ota_ac --corner tt --samples 10
+	$(SIM) comparator ota_ac --corner tt --samples 10 -j 4
 
 # ---------------------------------------------------------------------------
 # Model and datasheet

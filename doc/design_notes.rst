@@ -201,6 +201,53 @@ of the common-mode error in the middle of p1 read 0.2 mV against 3.5 mV in
 p2, so ota_cm reports the larger of the settled errors at the ends of p1 and
 p2.
 
+3.6 Held point with the real sampler
+------------------------------------
+
+With the real sampler in the OTA benches, the held operating point of p1 at
+ss failed gmin and source stepping and fell back to a transient start, where
+the 1 GH holds do not act. vdbl read 0.66 V and the gain -5.7 dB, because
+the doubler's flying nodes have no DC path while the phases are held. The
+benches now hold fa and fb instead of vdbl. ota_stb at ss still failed after
+the transient until rshunt = 1e12 was set after the transient only, since as
+a deck-wide option it stalled the transient on vcm.
+
+3.7 Start of the OTA runs
+-------------------------
+
+Three or four of ten mismatch samples, and ota_stb at ss, found no initial
+operating point or stalled on vcm at the first step. .ic on the summing,
+CMFB and refresh nodes and on the reference gates cured this. One sample
+still stalled on vcm just after a clk edge at the default reltol, and the
+OTA benches run at reltol = 5e-4, where the offsets agree with 1e-4 within
+4 uV. A stopped transient used to leave offsets printed from a wrong point,
+so each bench now exits with an error when its transient ends early.
+
+3.8 Rounding in meas
+--------------------
+
+meas rounds to six digits, so the residual of stage 2 read exactly 0. The
+residuals are read from a linearized copy of the run on a 1 ns grid.
+
+3.9 Gate-leakage noise in .noise
+--------------------------------
+
+The shot noise of gate tunnelling current from the switches on the summing
+node is integrated on Ci without end in .noise and looks like flicker noise,
+about 40 % of the output noise at 1 kHz at tt. In the circuit the integrator
+carries it for one cycle only, so ota_noise prints it apart
+(leak_1k_nv_rthz).
+
+3.10 Flicker noise
+------------------
+
+OTA1's flicker noise integrates to about 16 uV over 20 Hz to 20 kHz at tt
+(14 uV to 18 uV over the corners, estimate from .noise) against the 5 uV of
+the noise budget. At 1 kHz the input pair gives about 29 % of the output
+noise power, the folded PMOS sources 21 % and the sinks 5 %. A larger input
+pair and longer folded sources would reduce it. Nothing has been changed
+yet (ota_flicker in signoff/pending).
+
 4 Comparator, clock generator and bias
 ======================================
 
@@ -242,3 +289,50 @@ that depended on q. The PMOS sizes were equalised and the latch nodes now
 drive the bottom of each series stack. At the default reltol of 1e-3 the
 simulator's own error is about 1 mV, so the comparator bench runs at
 reltol = 1e-4.
+
+4.6 Static reset flip-flops
+---------------------------
+
+The reset release now samples rst at clk rising in two static flip-flops in
+a row. The first version, clocked from clk_b and clk_i directly, lost its
+master value at the clk edge at ss, 85 C and 1.08 V, because during the skew
+between the two the slave's keeper fought the master through the slave's
+PMOS pass device. The flip-flops now run from a local clock pair driven by
+clk_i, with long weak keepers and stronger pass devices.
+
+4.7 Delay spread
+----------------
+
+A transistor delay spread about three times over the corners and crossings
+(p1d delay 1.6 ns to 5.1 ns), an rsil RC 2.5 times, because rsil has
+3100 ppm/K and is also slowest when hot, and a cap_cmim ramp still moved by
+its 10 % process spread. The non-overlap and delayed-phase ramps are now
+rppd (170 ppm/K, no supply dependence) against MOS gate capacitance, which
+keeps the p1d delay within 2.33 ns to 3.60 ns at every corner and crossing.
+rppd is not among the passives that the specification names, which is
+listed (clockgen_rppd in signoff/pending).
+
+4.8 Stall in the comparator bench
+---------------------------------
+
+The comparator's offset search stopped with "timestep too small" about 7 ns
+after clk rises, at p1 rising, on nodes that changed from run to run (a1,
+clk_b, en, g1). PMOS gate capacitors on the non-overlap ramps made it
+frequent, so those ramps went back to cap_cmim. It is the event of note 1.4.
+Three of the ten mismatch samples of the offset run gave no figure for it.
+
+4.9 ib_smp compliance
+---------------------
+
+The 0.3 V compliance of the old comment was a nominal figure. Measured, the
+output stays within 2 % of its current down to about 0.165 V at ss, so the
+sampler's port at 0.343 V keeps 0.178 V of margin there and at least
+0.178 V at every corner and crossing. The output stage was kept.
+
+4.10 OTA bias and slew
+----------------------
+
+The OTA outputs of the bias cell are 1.1 times m1, which raised the slew at
+ss from 38.3 V/us to 41.3 V/us (ota_settle of the first cut). The DC gain at
+ff falls by about 1.5 dB for each 10 % of current, and 1.1 keeps 2.5 dB of
+gain margin at ff.

@@ -7,10 +7,11 @@ levelgate design review table
 
 The plan was reviewed before any design work by reviewers who had no part in
 it and worked concrete cases through it. A second reading of the plan and the
-specification added the case of the resonator in the circuit (R1). Each case
-that held for the plan is listed below with its fix and the run or test that
-covers it. "Not yet covered" means that the part holding the fix is still on
-signoff/pending.
+specification added the case of the resonator in the circuit (R1). The first
+transistor cut was then reviewed by reading every netlist and bench and a
+modulator run at ss and dc = +0.5 node by node (section 3). Each case that
+held is listed with its fix and the run or test that covers it. "Not yet
+covered" means that the part holding the fix is still on signoff/pending.
 
 2 Findings
 ==========
@@ -120,3 +121,88 @@ The table gives every finding with its severity, its fix, and its coverage.
      - resonator bench at every corner: a forced x2 of +-0.3 V and the signed
        x1 step per cycle (project row resonator_g). Not yet covered: the
        model taking its g from this bench.
+
+3 Review of the first cut
+=========================
+
+The table gives every finding on the first cut with its fix and its
+coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - rstc was rst or rst latched at the next clk rising edge, so rst
+       falling 350 ns after clk rose released the preset 50 ns later and
+       the first free decision saw x2 = 0, and rst registered on clk raced
+       the dynamic master latch.
+     - major
+     - The clock generator samples rst at clk rising in two static
+       flip-flops: the integrators leave reset at the first clk rising
+       edge after rst falls and the preset one clock later.
+     - clockgen rows reset_release_integrators and reset_release_comparator
+       (rst 0.3 ns, 5 ns and 550 ns after clk rises, every corner), and the
+       modulator row reset_phase (rst 0.3 ns after clk rises and 150 ns
+       after it falls, tt, dc = 0).
+   * - C2
+     - No bench gave the OTA noise, the offsets, the distortion at an
+       in-band tone or stage 2 settling, which the model must take from
+       block runs.
+     - major
+     - ota_noise deck with held operating point, OTA offsets in ota_ac and
+       the comparator offset in its bench, the static switch bench for slow
+       tones, a stage 2 case in ota_settle.
+     - Those benches at tt, ss and ff, make offsets (10 samples at tt).
+       Not yet covered: the model that reads them.
+   * - C3
+     - The switch bench loaded Cs1 with bench copies of the stage 1
+       switches and a bench current source, and the OTA benches carried
+       copies of both networks with a stand-in for the compensated switch.
+     - major
+     - Each integrator is its OTA and a network leaf (levelgate_network1,
+       levelgate_network2). The switch bench drives the real stage 1 with
+       the bias cell, and the OTA benches hold the real networks, sampler,
+       comparator and bias cell.
+     - switch, switch_static and the OTA benches at tt, ss and ff.
+   * - C4
+     - The modulator bench stalled with a timestep too small at the default
+       reltol and took about 17 CPU minutes a run at 1e-4.
+     - major
+     - The stall sits on the p1 edges. Three changes in the circuit and
+       three diagnostic runs moved it but did not remove it (design note
+       1.4), so reltol = 1e-4 stays.
+     - Not covered: listed as modulator_cpu and ci_time in signoff/pending.
+   * - C5
+     - The clock generator bench loaded p1 and p2 with 150 fF against about
+       330 fF, and the bias bench held ib_smp near vdd - 0.6 V where the
+       real port leaves 40 mV of compliance at ss.
+     - minor
+     - Every clock output is loaded with the devices that it drives, and
+       the bias outputs with their real input branches, the sampler's
+       through its hv cascode. The ib_smp port keeps at least 0.178 V of
+       margin.
+     - clockgen rows at every corner at both ends of temperature and
+       supply, bias row bias_ib_smp_compliance, crossings table.
+   * - C6
+     - The plan held lv devices to 1.32 V against the kit's 1.6 V, so the
+       compensated gate at 1.42 V (ss, full scale) was listed as a miss.
+     - minor
+     - The lv limit is the kit's 1.6 V.
+     - switch bench at ss and ff with a full-scale input and SWSOA = 1, and
+       the modulator at ss and ff, dc = +0.5, with SWSOA = 1 (design note
+       2.9).
+   * - C7
+     - At p1d rising fb is dropped before fa is lifted, so xtrnb conducts
+       backwards for a moment, while the sampler's comment said none does.
+     - minor
+     - The comment now states this edge and the early gateb edge at p1
+       rising, whose fix moved vdbl by 2 mV and was not kept (design note
+       2.6).
+     - switch bench doubler figures (vdbl_min_v, vdbl_8cycles_v).
+

@@ -25,13 +25,15 @@ resonator feedback from the second integrator into the first.
 
 | Block | File | Function |
 |---|---|---|
-| levelgate_sampler | circuits/levelgate_sampler.spice | both compensated switches with MD, hv current sources and references, the doubler, Cs1 |
+| levelgate_sampler | circuits/levelgate_sampler.spice, layout/levelgate_sampler.tcl | both compensated switches with MD, hv current sources and references, the doubler, Cs1 in common centroid; drawn |
 | levelgate_ota | circuits/levelgate_ota.spice | folded-cascode OTA, NMOS input, dynamic switched-capacitor CMFB (used twice) |
+| levelgate_network1 | circuits/levelgate_network1.spice | Ci1, the Cs1 bottom-plate and DAC switches, resonator Cg, reset |
+| levelgate_network2 | circuits/levelgate_network2.spice | Cs2, Cdac2, Ci2 and their switches, reset |
 | levelgate_comparator | circuits/levelgate_comparator.spice | preamplifier, regenerative latch, SR latch with preset |
-| levelgate_clockgen | circuits/levelgate_clockgen.spice | non-overlapping two-phase clock with delayed phases, reset timing |
+| levelgate_clockgen | circuits/levelgate_clockgen.spice | non-overlapping two-phase clock with delayed phases, synchronised reset release |
 | levelgate_bias | circuits/levelgate_bias.spice | self-biased constant-gm reference with start-up and enable |
-| levelgate_integrator1 | circuits/levelgate_integrator1.spice | sampler, OTA, Ci1, bottom-plate and DAC switches, resonator, reset |
-| levelgate_integrator2 | circuits/levelgate_integrator2.spice | OTA, Cs2, Cdac2, Ci2, switches, reset |
+| levelgate_integrator1 | circuits/levelgate_integrator1.spice | level: sampler, network1 and one OTA |
+| levelgate_integrator2 | circuits/levelgate_integrator2.spice | level: network2 and one OTA |
 | levelgate_modulator | circuits/levelgate_modulator.spice | top level: integrators, comparator, DAC drive, clocks, bias, output driver |
 
 The top-level ports are listed below.
@@ -44,7 +46,7 @@ The top-level ports are listed below.
 | vcm | in | common-mode reference, vdd / 2 |
 | clk | in | 2.5 MHz master clock, 50 % duty |
 | en | in | high for operation; low stops the bias, the doubler and the clocks |
-| rst | in | high shorts Ci1 and Ci2 and presets the comparator to q = 1, released one clock later for the comparator |
+| rst | in | high shorts Ci1 and Ci2 and presets the comparator to q = 1; the integrators leave reset at the first clk rising edge after rst falls and the comparator one clock later |
 | dout | out | bitstream, read on the rising edge of clk |
 
 ## 2 Results
@@ -83,8 +85,8 @@ no rows of their own.
 
 ## 3 Setting up
 
-Two commands set up a fresh machine, run the whole modulator on transistors at
-the typical corner and run the tests:
+Two commands set up a fresh machine, draw the sampler, run the whole
+modulator on transistors at the typical corner and run the tests:
 
 ```
 make modulator CORNER=tt
@@ -92,16 +94,16 @@ make test
 ```
 
 Both install what they need first (Debian's libopenblas-dev, then a virtual
-environment in .venv from requirements.txt). The sign-off command `signoff`
-and ngspice with the IHP SG13G2 kit under PDK_ROOT are required tools and are
-not installed by the project. Only a last line of `SIGNOFF PASS` from
+environment in .venv from requirements.txt). The sign-off command `signoff`,
+ngspice and Magic with the IHP SG13G2 kit under PDK_ROOT are required tools
+and are not installed by the project. Only a last line of `SIGNOFF PASS` from
 `signoff run` means that the design is signed off; `SIGNOFF OPEN` means that
 everything that failed stands in signoff/pending.
 
 CI runs `.ci/run` (also `make ci`). It installs the Debian packages, runs the
-test command `make test`, then `signoff run` on every configuration in
-signoff/, and prints signoff/pending. It fails on a failed test or on
-SIGNOFF FAIL.
+test command `make test`, draws the sampler (`make layout`), then runs
+`signoff run` on every configuration in signoff/ and prints signoff/pending.
+It fails on a failed test or on SIGNOFF FAIL.
 
 ## 4 Make targets
 
@@ -109,10 +111,13 @@ The targets are listed below. CORNER is tt, ss or ff (default tt).
 
 | Target | Runs |
 |---|---|
-| make switch CORNER=ss | the compensated switch pair into Cs1, 0.6 Vpp differential at 19.53 kHz, 128 coherent samples, prints thd_db |
-| make opamp | ota_ac, ota_stb and ota_cm at CORNER, and ota_settle at ss |
+| make layout | the Magic script of the sampler, writes build/layout/levelgate_sampler.gds |
+| make switch CORNER=ss | the compensated switch pair into the real first integrator, 0.6 Vpp differential at 19.53 kHz, 128 coherent samples, prints thd_db; then the static transfer at 16 held inputs (thd_static_db, which stands for slow tones) |
+| make opamp | ota_ac, ota_stb, ota_cm and ota_noise at CORNER, and ota_settle at ss |
 | make modulator CORNER=ff | the whole modulator on transistors for 256 cycles at DC inputs of -0.5, 0 and +0.5 of full scale |
 | make bias, make comparator, make clockgen | the block benches at CORNER |
+| make crossings | the shortest bench of each block and the modulator at dc = 0 at six crossings of the ranges, outside CI; writes doc/crossings.rst |
+| make offsets | the comparator and OTA input offsets over 10 fixed-seed samples at tt |
 | make test | the pytest tests of the measurement code |
 | make ci | .ci/run, what CI runs |
 | make budget, make datasheet | not built yet (signoff/pending); they exit with an error |
@@ -122,8 +127,10 @@ The targets are listed below. CORNER is tt, ss or ff (default tt).
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written ngspice subcircuit a block |
+| layout/ | the Magic Tcl script of the sampler and the script that draws its picture |
 | benches/ | plain ngspice decks, one a bench |
-| analysis/ | measurement code: spectrum (FFT, THD, SNDR, decimation) and bitstream mean and power |
-| tests/ | pytest tests of analysis/ on synthetic records |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| analysis/ | measurement code: spectrum (FFT, THD, static THD, SNDR, decimation) and bitstream mean and power |
+| crossings/ | configuration of the crossing corners (kept out of CI) and the script that writes their table |
+| tests/ | pytest tests of analysis/ and crossings/ on synthetic records, and the planted faults |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, design notes, crossings and offsets results, layout picture |

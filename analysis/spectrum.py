@@ -53,16 +53,20 @@ def window(name, length):
 # Records
 # ---------------------------------------------------------------------------
 
-def read_record(path):
-    """One finite number per line; anything else is an error."""
+def read_lines(path):
+    """Lines of a text record; a missing or binary file is an error."""
     try:
         with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error.strerror}") from error
     except UnicodeDecodeError as error:
         raise RecordError(f"{path} is not a text record") from error
 
+
+def read_record(path):
+    """One finite number per line; anything else is an error."""
+    lines = read_lines(path)
     values = []
     for number, line in enumerate(lines, start=1):
         text = line.strip()
@@ -82,14 +86,7 @@ def read_record(path):
 
 def read_pairs(path):
     """Two finite numbers per line, as input and output columns."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}") from error
-    except UnicodeDecodeError as error:
-        raise RecordError(f"{path} is not a text record") from error
-
+    lines = read_lines(path)
     pairs = []
     for number, line in enumerate(lines, start=1):
         fields = line.split()

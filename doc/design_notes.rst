@@ -150,6 +150,48 @@ The RON probe of the switch bench read 8.85 kohm at 90 ns into p1, before
 the gate had settled, and now starts 130 ns into p1. The sampled THD does
 not move, because the gate settles long before p1d falls.
 
+2.9 Safe-operating warnings
+---------------------------
+
+The switch bench was run once at ss and once at ff with SWSOA = 1 and a
+full-scale input (vcm +- 0.3 V a side), by hand on the decks that signoff
+wrote, with the schematic sampler. The kit's model prints a warning at every
+evaluation, Newton trial points included, so the warnings were counted per
+device and quantity after the initial transient solution. Those that hold
+over the run, reported more than 60,000 times over about 46,000 accepted
+time points, are all hv drain-bulk voltages, listed below with their
+median. None
+reaches the 3.0 V project limit in its median, and the highest values
+printed (2.6 V to 3.1 V) come from trial points. No lv device has a warning
+outside a few thousand trial points with values such as 11 V that no node
+reaches, and the switch devices have none at all, so the lv limit of 1.6 V
+holds at full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Junction
+     - ss median
+     - ff median
+   * - xsrcp, xsrcn (MD current sources)
+     - drain-bulk
+     - 1.99 V
+     - 2.31 V
+   * - xlsa1, xlsb1 (level-shifter pull-downs)
+     - drain-bulk
+     - 1.99 V
+     - 2.32 V
+   * - xlsa4, xlsb4 (level-shifter loads)
+     - drain-bulk
+     - 2.00 V
+     - 2.33 V
+
+The modulator was started once at ss and once at ff, dc = +0.5, with
+SWSOA = 1 on the extracted sampler and stopped unfinished after about
+21 CPU minutes to leave the machine to CI, so it gives no figure
+(soa_modulator in signoff/pending).
+
 3 OTA
 =====
 

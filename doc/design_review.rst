@@ -99,11 +99,11 @@ The table gives every finding with its severity, its fix, and its coverage.
      - major
      - The reference devices are hv and live in the sampler, the bias cell
        hands over a current only. hv junctions are held to 3.0 V.
-     - The switch bench at ff with SWSOA = 1 warns of drain-bulk above the
-       kit's 1.6 V on the MD current sources (2.43 V), four level-shifter
-       devices (2.6 V) and the reference cascode (1.61 V), all under the
-       3.0 V project limit. Not yet covered: the modulator bench with
-       SWSOA = 1.
+     - The switch bench at ss and ff with a full-scale input and SWSOA = 1
+       warns of drain-bulk above the kit's 1.6 V on the MD current sources
+       and four level-shifter devices (medians 1.99 V at ss and 2.33 V at
+       ff), under the 3.0 V project limit (design note 2.9). Not yet
+       covered: the modulator with SWSOA = 1, whose runs did not finish.
    * - 9
      - A per-tone 0.3 dB match of the model against pydsm fails a correct
        model at 3 of 8 tones.
@@ -195,8 +195,8 @@ coverage.
      - minor
      - The lv limit is the kit's 1.6 V.
      - switch bench at ss and ff with a full-scale input and SWSOA = 1, and
-       the modulator at ss and ff, dc = +0.5, with SWSOA = 1 (design note
-       2.9).
+       design note 2.9. The modulator runs with SWSOA = 1 did not finish
+       (soa_modulator in signoff/pending).
    * - C7
      - At p1d rising fb is dropped before fa is lifted, so xtrnb conducts
        backwards for a moment, while the sampler's comment said none does.

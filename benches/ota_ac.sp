@@ -180,7 +180,10 @@ vo1n   ho1n 0    {vcm}
 
 * At the default reltol one mismatch sample stalled on vcm a few ns after a
 * clk edge, as the modulator bench does.
-.options reltol=5e-4
+* rshunt gives the nodes that touch only capacitors and gates a DC path, so
+* the initial operating point converges with the static reset flip-flops of
+* the clock generator (it failed at tt without it).
+.options reltol=5e-4 rshunt=1e10
 
 .control
 let reached = 0

@@ -85,7 +85,10 @@ rprbn  prbn topn 50
 * node vcm at some corners and mismatch samples, and 100 pA clears it. The
 * default reltol leaves about -90 dB of numerical noise on the held charge
 * of mismatch samples.
-.options reltol=5e-4 abstol=1e-10
+* rshunt gives the nodes that touch only capacitors and gates a DC path, so
+* the initial operating point converges with the static reset flip-flops of
+* the clock generator (it failed at tt without it).
+.options reltol=5e-4 abstol=1e-10 rshunt=1e10
 .tran 8n 55.9u
 
 .control

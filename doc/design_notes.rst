@@ -378,3 +378,12 @@ The OTA outputs of the bias cell are 1.1 times m1, which raised the slew at
 ss from 38.3 V/us to 41.3 V/us (ota_settle of the first cut). The DC gain at
 ff falls by about 1.5 dB for each 10 % of current, and 1.1 keeps 2.5 dB of
 gain margin at ff.
+
+4.11 Initial operating point with the static flip-flops
+-------------------------------------------------------
+
+After the static reset flip-flops were merged, the .ci/run of a clean clone
+found no initial operating point for the switch bench at tt and at six of
+its ten mismatch samples, the resonator at tt and ota_ac at ss ("Transient
+op failed", node vcm). These benches now set rshunt = 1e10 as the modulator
+bench does, and signoff sim then found the point at tt, ss and ff.

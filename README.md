@@ -51,37 +51,58 @@ The top-level ports are listed below.
 
 ## 2 Results
 
-Every figure below is from the schematic (no block is drawn yet). The rows
-were measured by `make ci` (`signoff run signoff/levelgate.toml`, whose
-table is left in build/signoff/levelgate/spec/table.md) on this revision,
-and the other figures by `signoff sim signoff/levelgate.toml BENCH --corner C`. The model rows (SNDR, agreement) and the logic rows
-are not built yet and stand in signoff/pending.
+The sampler is drawn (layout/levelgate_sampler.tcl) and every bench that
+holds it, the switch, OTA and modulator benches among them, simulates its
+capacitance-only extraction. The other blocks are schematic with estimated
+wire loads. The drawn sampler is signed off on its own in
+signoff/levelgate_sampler.toml with zero DRC errors, an LVS match and
+39,689 um2 of area (`signoff run signoff/levelgate_sampler.toml` before the
+clock generator was merged, which gave thd_extracted -120.4 dB, -121.2 dB and
+-120.3 dB at tt, ss and ff).
 
-| Row | Limit | tt | ss | ff | Bench |
+The rows below come from the `.ci/run` of a clean clone (build/signoff/levelgate),
+except for the switch, resonator and ota_ac benches. Their initial operating
+point failed there at some corners and samples before the benches got
+rshunt, and their figures are from `signoff sim signoff/levelgate.toml BENCH
+--corner tt,ss,ff` after that change. The
+model rows (SNDR, agreement) and the logic rows are not built yet and stand
+in signoff/pending.
+
+| Row | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
-| Sampled THD | <= -76 dB | -127.5 dB | -121.4 dB | -110.6 dB | switch |
-| Sampled THD, 10 mismatch samples at tt | <= -76 dB | -117.4 dB to -99.9 dB | | | switch --samples 10 |
-| OTA DC gain, integrator load, worst configuration | >= 50 dB | 55.6 dB | 55.0 dB | 54.0 dB | ota_ac |
-| OTA phase margin, worst of four configurations | >= 60 deg | 72.5 deg | 68.1 deg | 71.9 deg | ota_stb |
-| CMFB loop phase margin, worst configuration | >= 45 deg | 67.0 deg | 66.9 deg | 67.1 deg | ota_stb |
-| Output common mode 5 us after enable | <= 20 mV | 3.7 mV | 1.6 mV | 3.6 mV | ota_cm |
-| Bias start-up to 2 % | <= 2 us | 0.12 us | 0.16 us | 0.14 us | bias |
-| Bitstream mean error, dc = -0.5, 0, +0.5 | <= 0.02 | 0.0078, 0, 0 | 0.0078, 0, 0.0078 | 0.0078, 0, 0.0078 | modulator |
-| Analog power | <= 0.8 mW | 0.334 mW | 0.244 mW | 0.493 mW | modulator |
-| Resonator gain g (project row) | 1.43e-3 to 1.93e-3 | 1.679e-3 | 1.665e-3 | 1.692e-3 | resonator |
+| Sampled THD | <= -76 dB | -124.3 dB | -123.2 dB | -112.9 dB | extracted sampler |
+| Sampled THD, 10 mismatch samples at tt | <= -76 dB | -123.4 dB to -114.8 dB | | | extracted sampler |
+| OTA DC gain, worst configuration | >= 50 dB | 54.6 dB | 54.2 dB | 52.5 dB | schematic OTA, extracted sampler |
+| OTA phase margin, worst configuration | >= 60 deg | 73.0 deg | 67.9 deg | 73.1 deg | schematic OTA, extracted sampler |
+| CMFB loop phase margin, worst configuration | >= 45 deg | 65.4 deg | 66.5 deg | 65.0 deg | schematic OTA, extracted sampler |
+| Output common mode 5 us after enable | <= 20 mV | 3.4 mV | 1.5 mV | 3.0 mV | schematic |
+| Bias start-up to 2 % | <= 2 us | 0.12 us | 0.16 us | 0.14 us | schematic |
+| Bitstream mean error, dc = -0.5, 0, +0.5 | <= 0.02 | 0.0078, 0, 0.0078 | 0.0078, 0.0078, 0 | 0.0078, 0, 0 | extracted sampler |
+| Analog power | <= 0.8 mW | 0.367 mW | | | extracted sampler |
+| Resonator gain g (project row) | 1.43e-3 to 1.93e-3 | 1.678e-3 | 1.664e-3 | 1.690e-3 | extracted sampler |
+| Reset release, dc = 0, rst 0.3 ns after clk rises and 150 ns after it falls (project row) | <= 0.02 | 0, 0 | | | extracted sampler |
+| p1d delay, -40 C and 85 C, 1.08 V and 1.32 V (project row) | 2 ns to 4 ns | 2.62 to 3.05 ns | 2.86 to 3.63 ns | 2.31 to 2.60 ns | schematic |
+| Non-overlap, same points (project row) | 1.5 ns to 12 ns, 3 ns to 8 ns at tt | 4.48 to 5.12 ns | 5.42 to 6.83 ns | 3.61 to 4.01 ns | schematic |
+| Shortest phase, same points (project row) | >= 185 ns | 191.5 ns | 189.2 ns | 193.2 ns | schematic |
+| Reset release cycles, rst 0.3 ns, 5 ns, 550 ns after clk rises (project rows) | exactly 1 | 1 | 1 | 1 | schematic |
+| ib_smp compliance margin (project row) | >= 0.1 V | 0.320 V | 0.178 V | 0.447 V | schematic |
 
-Other block figures, printed by the same benches, are listed below. They have
-no rows of their own.
+Other block figures, printed by the same runs, are listed below. They have no
+rows of their own. Noise figures are estimates from .noise.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Doubler output at the sampling instants, lowest | 2.17 V | 1.95 V | 2.39 V | switch |
-| Doubler output 8 cycles after en | 2.13 V | 1.91 V | 2.34 V | switch |
-| Switch on-resistance at vcm + 0.15 V | 1.75 kohm | 1.61 kohm | 1.82 kohm | switch |
-| OTA residual after the worst packet, 12 ns non-overlap | | 4.4e-7 | | ota_settle |
-| OTA slew rate, differential | | 38.3 V/us | | ota_settle |
-| Comparator resolution time for 1 mV | 1.20 ns | 3.38 ns | 0.72 ns | comparator |
-| Clock non-overlap, smaller of the two | 5.44 ns | 8.08 ns | 4.18 ns | clockgen |
+| Doubler output at the sampling instants, lowest | 2.10 V | 1.90 V | 2.24 V | switch |
+| Doubler output 8 cycles after en | 2.07 V | 1.88 V | 2.20 V | switch |
+| Switch on-resistance 130 ns into p1 at vcm + 0.15 V | 1.74 kohm | 2.56 kohm | 1.48 kohm | switch |
+| Sampled THD at 16 held inputs, for slow tones | -110.8 dB | | | switch_static (schematic sampler) |
+| OTA slew rate, differential | | 40.9 V/us | | ota_settle |
+| OTA white noise, input-referred, estimate | 11.3 nV/rtHz | 10.1 nV/rtHz | 12.0 nV/rtHz | ota_noise (before the bias change) |
+| Analog power at dc = 0 | | 0.269 mW | 0.540 mW | modulator |
+
+The crossings of the supply, temperature and passive ranges are in
+doc/crossings.rst, the offsets in doc/offsets.rst, the layout picture in
+doc/levelgate_sampler_layout.png.
 
 ## 3 Setting up
 

@@ -6,10 +6,10 @@
 + rsti rsti_b rstc rstc_b
 
 * clock buffers
-xclkn  clk_b  clk    vss    vss sg13_lv_nmos w=0.5u l=0.13u  $ 0.5u: six gates on clk_b
+xclkn  clk_b  clk    vss    vss sg13_lv_nmos w=0.5u l=0.13u  $ 0.5u: four gates on clk_b
 xclkp  clk_b  clk    vdd    vdd sg13_lv_pmos w=1.2u l=0.13u  $ 1.2u: pmos/nmos mobility ratio
-xclin  clk_i  clk_b  vss    vss sg13_lv_nmos w=0.3u l=0.13u  $ 0.3u: two flip-flop gates
-xclip  clk_i  clk_b  vdd    vdd sg13_lv_pmos w=0.6u l=0.13u  $ 0.6u: two flip-flop gates
+xclin  clk_i  clk_b  vss    vss sg13_lv_nmos w=0.3u l=0.13u  $ 0.3u: phase-1 gate and flip-flop clock
+xclip  clk_i  clk_b  vdd    vdd sg13_lv_pmos w=0.6u l=0.13u  $ 0.6u: phase-1 gate and flip-flop clock
 
 * The non-overlap and delayed-phase edges are timed by rppd. The weak
 * transistors of the first cut gave a p1d delay of 1.6 ns to 5.1 ns over the

@@ -95,8 +95,14 @@ offsets: setup $(GDS)
 # ---------------------------------------------------------------------------
 # Model and datasheet
 # ---------------------------------------------------------------------------
-budget datasheet:
-	@echo "make $@: the behavioural model is not built yet (signoff/pending)"
+# The model runs on a corner file with --params FILE --budget, but no
+# corner has fitted parameters yet.
+budget:
+	@echo "make budget: no corner parameters are fitted yet (signoff/pending)"
+	@exit 1
+
+datasheet:
+	@echo "make datasheet: not built yet (signoff/pending)"
 	@exit 1
 
 # ---------------------------------------------------------------------------

@@ -95,11 +95,15 @@ offsets: setup $(GDS)
 # ---------------------------------------------------------------------------
 # Model and datasheet
 # ---------------------------------------------------------------------------
-# The model runs on a corner file with --params FILE --budget, but no
-# corner has fitted parameters yet.
-budget:
-	@echo "make budget: no corner parameters are fitted yet (signoff/pending)"
-	@exit 1
+# The model bench fits the corner's blocks and leaves params.json in its
+# run folder; the budget turns each effect on alone from those parameters.
+BUDGET := build/budget/$(CORNER)
+
+budget: setup $(GDS)
+	rm -rf $(BUDGET)
+	$(SIM) model --corner $(CORNER) --out $(BUDGET)
+	$(PYTHON) model/levelgate_model.py --params $(BUDGET)/spec/model/$(CORNER)/params.json \
+	  --budget --tones 1000,3000,7000,13000,19000 --points 131072
 
 datasheet:
 	@echo "make datasheet: not built yet (signoff/pending)"

@@ -117,13 +117,13 @@ def power_spectrum(record, window_name=None):
 # Harmonic distortion of a coherent record
 # ---------------------------------------------------------------------------
 
-def thd_db(record, harmonics=range(2, 10), max_residual=1e-3):
-    """THD of a coherent record, harmonics folded about Nyquist.
+def harmonic_powers(record, harmonics=range(2, 10), max_residual=1e-3):
+    """Tone power and the power of each harmonic of a coherent record.
 
     A coherent record with the tone in bin 1 leaves no room for a window (its
     main lobe would reach the second harmonic), so the record is taken as it
     is and must be coherent: the power outside DC, the tone and its harmonics
-    may be at most max_residual of the tone's.
+    may be at most max_residual of the tone's. Harmonics fold about Nyquist.
     """
     record = np.asarray(record, dtype=float)
     length = len(record)
@@ -137,24 +137,38 @@ def thd_db(record, harmonics=range(2, 10), max_residual=1e-3):
     if fundamental <= 0:
         raise RecordError("record holds no tone")
 
-    harmonic_bins = set()
+    harmonic_bins = {}
     for order in harmonics:
         folded = (order * tone) % length
         if folded > half:
             folded = length - folded
         if folded in (0, tone):
             raise RecordError(f"harmonic {order} falls on DC or the tone")
-        harmonic_bins.add(folded)
+        harmonic_bins[order] = folded
 
-    distortion = sum(power[k] for k in harmonic_bins)
+    distortion = sum(power[k] for k in set(harmonic_bins.values()))
     residual = power[1:].sum() - fundamental - distortion
     if residual > max_residual * fundamental:
         raise RecordError(
             f"record is not coherent: {10 * math.log10(residual / fundamental):.1f} dBc "
             f"outside the tone and its harmonics")
+    return fundamental, {order: power[k] for order, k in harmonic_bins.items()}
+
+
+def thd_db(record, harmonics=range(2, 10), max_residual=1e-3):
+    """THD of a coherent record, harmonics folded about Nyquist."""
+    fundamental, harmonic = harmonic_powers(record, harmonics, max_residual)
+    distortion = sum(harmonic.values())
     if distortion <= 0:
         raise RecordError("no distortion power: the record is too clean to measure")
     return 10 * math.log10(distortion / fundamental)
+
+
+def harmonic_levels_db(record, orders=(2, 3), max_residual=1e-3, floor_db=-200.0):
+    """Each harmonic of a coherent record in dB of the tone, at least floor_db."""
+    fundamental, harmonic = harmonic_powers(record, range(2, 10), max_residual)
+    return [max(floor_db, 10 * math.log10(max(harmonic[order], 1e-300) / fundamental))
+            for order in orders]
 
 
 # ---------------------------------------------------------------------------
@@ -167,6 +181,11 @@ def static_thd_db(inputs, outputs, amplitude, order=5, points=1024):
     The held samples are fitted by a polynomial of the input, and a coherent
     tone of the given peak is passed through it and measured as thd_db does.
     """
+    return thd_db(static_tone(inputs, outputs, amplitude, order, points), max_residual=1e-6)
+
+
+def static_tone(inputs, outputs, amplitude, order=5, points=1024):
+    """A coherent tone of the given peak through the fitted static transfer."""
     inputs = np.asarray(inputs, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
     if len(inputs) != len(outputs) or len(inputs) < 2 * order:
@@ -178,7 +197,7 @@ def static_thd_db(inputs, outputs, amplitude, order=5, points=1024):
         raise RecordError(f"levels reach {span:.3g}, short of the peak {amplitude:.3g}")
     coefficients = np.polyfit(inputs / span, outputs, order)
     tone = amplitude / span * np.sin(2 * np.pi * np.arange(points) / points)
-    return thd_db(np.polyval(coefficients, tone), max_residual=1e-6)
+    return np.polyval(coefficients, tone)
 
 
 # ---------------------------------------------------------------------------

@@ -352,7 +352,8 @@ def decide(x2, offset=0.0):
     return 1.0 if x2 + offset >= 0.0 else -1.0
 
 
-def simulate(u, params=None, effects=(), g=None, tone_hz=0.0, seed=SEED):
+def simulate(u, params=None, effects=(), g=None, tone_hz=0.0, seed=SEED,
+             forced_reads=FORCED_READS):
     """Reads (+1, -1) of the loop from reset, one per element of u.
 
     u is the input in full scales; cycle c integrates u[c], and the last
@@ -421,7 +422,7 @@ def simulate(u, params=None, effects=(), g=None, tone_hz=0.0, seed=SEED):
     x1 = x2 = 0.0
     reads = [1.0]
     for c in range(cycles):
-        v = 1.0 if c + 1 < FORCED_READS else decide(x2, comparator_offset)
+        v = 1.0 if c + 1 < forced_reads else decide(x2, comparator_offset)
         x1_next = pole1 * x1 + a1 * (u_list[c] - v) - g1 * (x2 + cg_noise[c])
         x2_next = pole2 * x2 + b2 * (x1 + x1_noise[c]) - a2 * (v + dac_noise[c])
         if settling:
@@ -464,9 +465,11 @@ def worst_sndr(params=None, effects=(), g=None, dbfs=-6.0, tones=(1000.0,), poin
     return min(value for _, value in figures), figures
 
 
-def mean_of_dc(dc, cycles=256, params=None, effects=(), g=None, seed=SEED):
+def mean_of_dc(dc, cycles=256, params=None, effects=(), g=None, seed=SEED,
+               forced_reads=FORCED_READS):
     """Mean of the first cycles reads from reset at a DC input in full scales."""
-    return float(simulate(np.full(cycles, float(dc)), params, effects, g, 0.0, seed).mean())
+    reads = simulate(np.full(cycles, float(dc)), params, effects, g, 0.0, seed, forced_reads)
+    return float(reads.mean())
 
 
 def mean_sndr(figures, dbfs=-6.0):

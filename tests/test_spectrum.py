@@ -122,7 +122,7 @@ def test_sndr_takes_the_larger_tone_as_signal(first, second):
 
 
 def test_sndr_of_a_pydsm_bitstream_needs_the_window():
-    delsig = pytest.importorskip("pydsm.delsig")
+    from pydsm import delsig
     # architecture's loop: zeros at fs sqrt(g b2) / 2 pi, g = 1.68e-3, b2 = 0.5
     omega = math.sqrt(1.68e-3 * 0.5)
     ntf = (np.array([np.exp(1j * omega), np.exp(-1j * omega)]),
@@ -148,6 +148,30 @@ def test_sndr_refuses_a_record_too_short_for_the_band():
 def test_sndr_refuses_a_band_above_nyquist():
     with pytest.raises(RecordError):
         spectrum.sndr_db(tone(4096, 10), FS, 2e6)
+
+
+def test_harmonic_levels_of_known_harmonics():
+    record = tone(128, 1) + 1e-3 * tone(128, 2) + 1e-4 * tone(128, 3)
+    second, third = spectrum.harmonic_levels_db(record, (2, 3))
+    assert second == pytest.approx(-60.0, abs=0.01)
+    assert third == pytest.approx(-80.0, abs=0.01)
+
+
+def test_harmonic_levels_keep_their_order():
+    record = tone(128, 1) + 1e-4 * tone(128, 2) + 1e-3 * tone(128, 3)
+    assert spectrum.harmonic_levels_db(record, (3, 2)) == pytest.approx([-60.0, -80.0], abs=0.01)
+
+
+def test_harmonic_levels_floor_an_absent_harmonic():
+    record = tone(128, 1) + 1e-3 * tone(128, 3)
+    second, third = spectrum.harmonic_levels_db(record, (2, 3))
+    assert second == -200.0
+    assert third == pytest.approx(-60.0, abs=0.01)
+
+
+def test_harmonic_levels_refuse_a_record_that_is_not_coherent():
+    with pytest.raises(RecordError):
+        spectrum.harmonic_levels_db(tone(128, 1.37), (2, 3))
 
 
 # ---------------------------------------------------------------------------
@@ -176,6 +200,15 @@ def test_static_thd_does_not_depend_on_the_order_of_levels(order):
     outputs = LEVELS - 0.05 * LEVELS ** 3
     assert spectrum.static_thd_db(LEVELS[order], outputs[order], 0.3) == pytest.approx(
         spectrum.static_thd_db(LEVELS, outputs, 0.3), abs=1e-9)
+
+
+def test_static_tone_carries_a_known_square_term():
+    outputs = LEVELS + 0.02 * LEVELS ** 2
+    second, third = spectrum.harmonic_levels_db(
+        spectrum.static_tone(LEVELS, outputs, 0.3), (2, 3))
+    # a^2 / 2 k2 over a, for a = 0.3 and k2 = 0.02
+    assert second == pytest.approx(20 * math.log10(0.02 * 0.3 / 2), abs=0.05)
+    assert third < -150
 
 
 def test_static_thd_refuses_levels_short_of_the_peak():

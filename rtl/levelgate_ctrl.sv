@@ -1,0 +1,118 @@
+// ---------------------------------------------------------------------------
+// levelgate_ctrl.sv    Enable, reset sequence and output register
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module levelgate_ctrl (
+    input  logic clk,
+    input  logic arst_n,
+    input  logic enable,
+    input  logic bit_in,
+    output logic en,
+    output logic rst,
+    output logic dout,
+    output logic dvalid,
+    output logic ovl
+);
+
+    localparam int RESET_CYCLES = 16;
+    localparam int RUN_LIMIT    = 32;
+
+    logic       enable_meta;
+    logic [3:0] reset_count;
+    logic       settled;
+    logic [5:0] run_length;
+
+    logic       rst_next;
+    logic [3:0] reset_count_next;
+    logic [5:0] run_length_next;
+
+    // ------------------------------------------------------------------------
+    // Enable synchroniser
+    // ------------------------------------------------------------------------
+    // en is the second flop, so it is the synchronised enable itself.
+    always_ff @(posedge clk or negedge arst_n) begin
+        if (!arst_n) begin
+            enable_meta <= 1'b0;
+            en          <= 1'b0;
+        end else begin
+            enable_meta <= enable;
+            en          <= enable_meta;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Reset sequencer
+    // ------------------------------------------------------------------------
+    // The count starts on the edge after en rises, so rst falls on the 16th
+    // edge after that one. enable_meta is the value en takes on this edge,
+    // which lets rst rise on the same edge as en falls.
+    always_comb begin
+        rst_next         = rst;
+        reset_count_next = reset_count;
+        if (!enable_meta) begin
+            rst_next         = 1'b1;
+            reset_count_next = '0;
+        end else if (en && rst) begin
+            reset_count_next = reset_count + 4'd1;
+            if (reset_count == 4'(RESET_CYCLES - 1))
+                rst_next = 1'b0;
+        end
+    end
+
+    always_ff @(posedge clk or negedge arst_n) begin
+        if (!arst_n) begin
+            rst         <= 1'b0;
+            reset_count <= '0;
+        end else begin
+            rst         <= rst_next;
+            reset_count <= reset_count_next;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Data valid
+    // ------------------------------------------------------------------------
+    always_ff @(posedge clk or negedge arst_n) begin
+        if (!arst_n) begin
+            settled <= 1'b0;
+            dvalid  <= 1'b0;
+        end else if (rst_next) begin
+            settled <= 1'b0;
+            dvalid  <= 1'b0;
+        end else begin
+            settled <= !rst;
+            dvalid  <= settled;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Output register and overload flag
+    // ------------------------------------------------------------------------
+    // run_length counts the equal bits that dout holds after this edge and
+    // saturates at the limit. It is zero whenever rst is high.
+    always_comb begin
+        if (rst_next)
+            run_length_next = '0;
+        else if (run_length == '0 || bit_in != dout)
+            run_length_next = 6'd1;
+        else if (run_length == 6'(RUN_LIMIT))
+            run_length_next = run_length;
+        else
+            run_length_next = run_length + 6'd1;
+    end
+
+    always_ff @(posedge clk or negedge arst_n) begin
+        if (!arst_n) begin
+            dout       <= 1'b0;
+            run_length <= '0;
+            ovl        <= 1'b0;
+        end else begin
+            dout       <= bit_in;
+            run_length <= run_length_next;
+            ovl        <= (run_length_next == 6'(RUN_LIMIT));
+        end
+    end
+
+endmodule

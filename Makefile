@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup layout switch opamp modulator bias comparator clockgen \
-        crossings offsets test ci budget datasheet clean
+        logic crossings offsets test ci budget datasheet clean
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -47,6 +47,20 @@ $(GDS): layout/levelgate_sampler.tcl
 layout:
 	rm -f $(GDS)
 	$(MAKE) $(GDS)
+
+# ---------------------------------------------------------------------------
+# Controller
+# ---------------------------------------------------------------------------
+# The d_cosim instance of the modulator bench runs this build in Icarus.
+COSIM := build/levelgate_ctrl_cosim.vvp
+
+$(COSIM): rtl/levelgate_ctrl.sv rtl/levelgate_ctrl_cosim.sv
+	@command -v iverilog >/dev/null || { echo "iverilog is required and not on PATH"; exit 1; }
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
+
+logic: $(COSIM)
+	bash tests/logic/run.sh
 
 # ---------------------------------------------------------------------------
 # Benches, one corner at a time

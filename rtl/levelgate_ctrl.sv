@@ -20,6 +20,7 @@ module levelgate_ctrl (
     localparam int RUN_LIMIT    = 32;
 
     logic       enable_meta;
+    logic       enable_sync;
     logic [3:0] reset_count;
     logic       settled;
     logic [5:0] run_length;
@@ -31,14 +32,17 @@ module levelgate_ctrl (
     // ------------------------------------------------------------------------
     // Enable synchroniser
     // ------------------------------------------------------------------------
-    // en is the second flop, so it is the synchronised enable itself.
+    // Only enable_sync leaves the synchroniser. en is registered from it on
+    // the same edge as rst, so rst can rise as en falls.
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) begin
             enable_meta <= 1'b0;
+            enable_sync <= 1'b0;
             en          <= 1'b0;
         end else begin
             enable_meta <= enable;
-            en          <= enable_meta;
+            enable_sync <= enable_meta;
+            en          <= enable_sync;
         end
     end
 
@@ -46,12 +50,11 @@ module levelgate_ctrl (
     // Reset sequencer
     // ------------------------------------------------------------------------
     // The count starts on the edge after en rises, so rst falls on the 16th
-    // edge after that one. enable_meta is the value en takes on this edge,
-    // which lets rst rise on the same edge as en falls.
+    // edge after the one that raises en.
     always_comb begin
         rst_next         = rst;
         reset_count_next = reset_count;
-        if (!enable_meta) begin
+        if (!enable_sync) begin
             rst_next         = 1'b1;
             reset_count_next = '0;
         end else if (en && rst) begin

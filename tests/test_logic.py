@@ -17,9 +17,9 @@ COSIM_DECK = ROOT / "tests" / "cases" / "levelgate_ctrl_cosim.sp"
 BRIDGE_DELAY_NS = (1.0, 6.0)
 COSIM_EDGES_NS = {
     "dout_rise":   500.0,
-    "en_rise":     1700.0,
-    "rst_fall":    8100.0,
-    "dvalid_rise": 8900.0,
+    "en_rise":     2100.0,
+    "rst_fall":    8500.0,
+    "dvalid_rise": 9300.0,
 }
 
 

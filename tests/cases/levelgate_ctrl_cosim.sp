@@ -4,8 +4,8 @@ levelgate_ctrl in d_cosim with analog clock and enable
 * ---------------------------------------------------------------------------
 * Run from the folder that holds levelgate_ctrl_cosim.vvp. clk rises at
 * 100 ns + k 400 ns and enable rises at 1050 ns, so en rises on the clk edge
-* at 1700 ns, rst falls on the edge at 8100 ns and dvalid on the one at
-* 8900 ns. Each bridge adds 1 ns.
+* at 2100 ns, rst falls on the edge at 8500 ns and dvalid on the one at
+* 9300 ns. bit_in rises at 300 ns and reaches dout on the edge at 500 ns.
 
 * ---------------------------------------------------------------------------
 * Stimulus

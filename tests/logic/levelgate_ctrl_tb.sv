@@ -3,24 +3,26 @@
 // ---------------------------------------------------------------------------
 //
 // Enable to reset release, in clk rising edges after enable rises between
-// two edges (S is the first edge that sees enable high):
+// two edges. S1 is the first edge that sees enable high.
 //
-//   edge        enable_meta  en  rst  dvalid
-//   S                1        0   1     0
-//   E0               1        1   1     0      en rises
-//   E1 .. E15        1        1   1     0
-//   E16              1        1   0     0      rst falls, 16 cycles after E0
-//   E17              1        1   0     0
-//   E18              1        1   0     1      dvalid rises
+//   edge        enable_meta  enable_sync  en  rst  dvalid
+//   S1               1            0        0   1     0
+//   S2               1            1        0   1     0
+//   E0               1            1        1   1     0      en rises
+//   E1 .. E15        1            1        1   1     0
+//   E16              1            1        1   0     0      rst falls, 16 cycles after E0
+//   E17              1            1        1   0     0
+//   E18              1            1        1   0     1      dvalid rises
 //
-// enable falling takes the same two edges. On the edge where en falls, rst
-// rises and dvalid and ovl fall.
+// enable falling takes the same three edges. On the edge where en falls,
+// rst rises and dvalid and ovl fall.
 
 `timescale 1ns / 1ps
 
 module levelgate_ctrl_tb;
 
     localparam real PERIOD     = 400.0;
+    localparam int  SYNC_EDGES = 3;
     localparam int  RESET_HOLD = 16;
     localparam int  VALID_LAG  = 2;
     localparam int  RUN_LIMIT  = 32;
@@ -155,10 +157,12 @@ module levelgate_ctrl_tb;
         #(PERIOD / 4);
         enable = 1'b1;
 
+        for (int edge_index = 1; edge_index < SYNC_EDGES; edge_index++) begin
+            next_edge();
+            expect_true(en === 1'b0 && rst === 1'b1, {label, ": en low in the synchroniser"});
+        end
         next_edge();
-        expect_true(en === 1'b0, {label, ": en still low on the first edge"});
-        next_edge();
-        expect_true(en === 1'b1, {label, ": en rises on the second edge"});
+        expect_true(en === 1'b1, {label, ": en rises on the third edge"});
         expect_true(rst === 1'b1, {label, ": rst high as en rises"});
 
         for (int edge_index = 1; edge_index < RESET_HOLD; edge_index++) begin
@@ -178,19 +182,36 @@ module levelgate_ctrl_tb;
     endtask
 
     // Lower enable a quarter period after an edge. en, rst and dvalid change
-    // together on the second edge.
+    // together on the third edge.
     task automatic shut_down(input string label);
         @(posedge clk);
         #(PERIOD / 4);
         enable = 1'b0;
 
+        for (int edge_index = 1; edge_index < SYNC_EDGES; edge_index++) begin
+            next_edge();
+            expect_true(en === 1'b1 && rst === 1'b0, {label, ": en and rst held in the synchroniser"});
+        end
         next_edge();
-        expect_true(en === 1'b1 && rst === 1'b0, {label, ": en and rst unchanged on the first edge"});
-        next_edge();
-        expect_true(en === 1'b0, {label, ": en falls on the second edge"});
+        expect_true(en === 1'b0, {label, ": en falls on the third edge"});
         expect_true(rst === 1'b1, {label, ": rst rises with en falling"});
         expect_true(dvalid === 1'b0, {label, ": dvalid falls with en"});
         expect_true(ovl === 1'b0, {label, ": ovl cleared as rst rises"});
+    endtask
+
+    // Mean of dout as +1 and -1 over the bits that follow dvalid
+    task automatic measure_mean();
+        int  ones;
+        real mean;
+        ones = 0;
+        for (int index = 0; index < MEAN_BITS; index++) begin
+            next_edge();
+            expect_true(dvalid === 1'b1, "dvalid stays high while running");
+            ones += dout;
+        end
+        mean = 2.0 * ones / MEAN_BITS - 1.0;
+        expect_true(mean > u - MEAN_TOL && mean < u + MEAN_TOL, "bitstream mean near the input");
+        $display("bitstream mean %0.4f at input %0.2f over %0d bits", mean, u, MEAN_BITS);
     endtask
 
     // Forced bits change half a period after an edge
@@ -205,9 +226,7 @@ module levelgate_ctrl_tb;
     // ------------------------------------------------------------------------
     // Test sequence
     // ------------------------------------------------------------------------
-    int  ones;
-    real mean;
-    int  overload_edges;
+    int overload_edges;
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -221,17 +240,9 @@ module levelgate_ctrl_tb;
         // start-up and bitstream mean at +0.5
         u = 0.5;
         start_up("first start");
-        ones = 0;
-        for (int index = 0; index < MEAN_BITS; index++) begin
-            next_edge();
-            expect_true(dvalid === 1'b1, "dvalid stays high while running");
-            ones += dout;
-        end
-        mean = 2.0 * ones / MEAN_BITS - 1.0;
-        expect_true(mean > u - MEAN_TOL && mean < u + MEAN_TOL, "bitstream mean near the input");
-        $display("bitstream mean %0.4f at input %0.2f over %0d bits", mean, u, MEAN_BITS);
+        measure_mean();
 
-        // overload flag on forced bits: 31 ones, then exactly 32
+        // overload flag on forced bits: 31 equal bits, then exactly 32
         forcing = 1'b1;
         force_bits(1'b0, 1);
         force_bits(1'b1, RUN_LIMIT - 1);
@@ -269,7 +280,7 @@ module levelgate_ctrl_tb;
         // second start at a negative input, then asynchronous reset mid-run
         u = -0.5;
         start_up("second start");
-        edges(50);
+        measure_mean();
         @(posedge clk);
         #(PERIOD / 8);
         arst_n = 1'b0;
@@ -278,14 +289,14 @@ module levelgate_ctrl_tb;
         edges(3);
         expect_true({en, rst, dout, dvalid, ovl} === 5'b0, "outputs stay low while arst_n is low");
 
-        // release with enable still high: en on the second edge, rst 16 later
+        // release with enable still high: en on the third edge, rst 16 later
         @(posedge clk);
         #(PERIOD / 4);
         arst_n = 1'b1;
+        edges(SYNC_EDGES - 1);
+        expect_true(en === 1'b0 && rst === 1'b1, "after reset: rst high, en low in the synchroniser");
         next_edge();
-        expect_true(en === 1'b0 && rst === 1'b1, "after reset: rst high, en low on the first edge");
-        next_edge();
-        expect_true(en === 1'b1 && rst === 1'b1, "after reset: en rises on the second edge");
+        expect_true(en === 1'b1 && rst === 1'b1, "after reset: en rises on the third edge");
         edges(RESET_HOLD - 1);
         expect_true(rst === 1'b1, "after reset: rst held");
         next_edge();

@@ -12,13 +12,14 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULT_PATCH = ROOT / "tests" / "faults" / "fault_logic.patch"
 COSIM_DECK = ROOT / "tests" / "cases" / "levelgate_ctrl_cosim.sp"
 
-# clk rises at 100 ns + k 400 ns in the d_cosim deck, and the two bridges
-# add 1 ns each plus the dac_bridge ramp
-BRIDGE_DELAY_NS = (1.0, 6.0)
+# clk rises at 100 ns + k 400 ns in the d_cosim deck, and rst falls
+# rst_delay = 20 ns after its edge. The bridges, the 50 ohm and the 1 ns
+# ramps add about 2 ns at the 0.6 V crossing.
+BRIDGE_DELAY_NS = (1.0, 4.0)
 COSIM_EDGES_NS = {
     "dout_rise":   500.0,
     "en_rise":     2100.0,
-    "rst_fall":    8500.0,
+    "rst_fall":    8520.0,
     "dvalid_rise": 9300.0,
 }
 

@@ -4,27 +4,38 @@ levelgate_ctrl in d_cosim with analog clock and enable
 * ---------------------------------------------------------------------------
 * Run from the folder that holds levelgate_ctrl_cosim.vvp. clk rises at
 * 100 ns + k 400 ns and enable rises at 1050 ns, so en rises on the clk edge
-* at 2100 ns, rst falls on the edge at 8500 ns and dvalid on the one at
-* 9300 ns. bit_in rises at 300 ns and reaches dout on the edge at 500 ns.
+* at 2100 ns, rst falls rst_delay after the edge at 8500 ns and dvalid rises
+* on the edge at 9300 ns. bit_in rises at 300 ns and reaches dout on the
+* edge at 500 ns.
+
+.param vdd       = 1.2
+.param rst_delay = 20n
 
 * ---------------------------------------------------------------------------
 * Stimulus
 * ---------------------------------------------------------------------------
-vclk     clk     0  pulse(0 1.2 100n 1n 1n 199n 400n)
-varst    arst_n  0  pwl(0 0 50n 0 51n 1.2)
-venable  enable  0  pwl(0 0 1050n 0 1051n 1.2)
-vbit     bit_in  0  pulse(0 1.2 300n 1n 1n 399n 800n)
+vclks   clks    0     pulse(0 {vdd} 100n 1n 1n 199n 400n)
+rclk    clks    clk   50
+varst   arst_n  0     pwl(0 0 50n 0 51n {vdd})
+vens    ens     0     pwl(0 0 1050n 0 1051n {vdd})
+vbit    dout    0     pulse(0 {vdd} 300n 1n 1n 799n 1600n)
 
 * ---------------------------------------------------------------------------
 * Controller
 * ---------------------------------------------------------------------------
-actrl_in  [clk arst_n enable bit_in] [clk_d arst_n_d enable_d bit_in_d] ctrl_in
-actrl     [clk_d arst_n_d enable_d bit_in_d] [en_d rst_d dout_d dvalid_d ovl_d] ctrl
-actrl_out [en_d rst_d dout_d dvalid_d ovl_d] [en rst dout dvalid ovl] ctrl_out
+actl_in  [clk arst_n ens dout] [clk_d arst_n_d enable_d bit_d] ctl_in
+actl     [clk_d arst_n_d enable_d bit_d] [en_d rst_q dout_d dvalid_d ovl_d] ctl
+arst_dly rst_q rst_d ctl_delay
+actl_out [en_d rst_d dout_d dvalid_d ovl_d] [ens_c rsts dout_reg dvalid ovl] ctl_out
+ren      ens_c  en    50
+rrst     rsts   rst   50
+cen      en     0     20f
+crst     rst    0     20f
 
-.model ctrl_in  adc_bridge in_low=0.6 in_high=0.6
-.model ctrl     d_cosim simulation="ivlng" sim_args=["levelgate_ctrl_cosim.vvp"]
-.model ctrl_out dac_bridge out_low=0 out_high=1.2
+.model ctl_in    adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+.model ctl       d_cosim simulation="ivlng" sim_args=["levelgate_ctrl_cosim.vvp"]
+.model ctl_delay d_buffer rise_delay=1p fall_delay={rst_delay}
+.model ctl_out   dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 .tran 2n 12u
 
@@ -34,6 +45,6 @@ run
 meas tran en_rise     when v(en)=0.6 rise=1
 meas tran rst_fall    when v(rst)=0.6 fall=1
 meas tran dvalid_rise when v(dvalid)=0.6 rise=1
-meas tran dout_rise   when v(dout)=0.6 rise=1
+meas tran dout_rise   when v(dout_reg)=0.6 rise=1
 .endc
 .end

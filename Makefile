@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup layout switch opamp modulator bias comparator clockgen \
-        crossings offsets test ci budget datasheet clean
+        crossings offsets flow test ci budget datasheet clean
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -91,6 +91,13 @@ crossings: setup $(GDS)
 # Input offsets of the comparator and both OTAs, 10 fixed-seed samples at tt
 offsets: setup $(GDS)
 	$(SIM) comparator ota_ac --corner tt --samples 10 -j 4
+
+# ---------------------------------------------------------------------------
+# Controller layout
+# ---------------------------------------------------------------------------
+# Stock ORFS flow into build/flow, then slack at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 # ---------------------------------------------------------------------------
 # Model and datasheet

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# plot_layout.py    Generates the layout picture of the sampler
+# plot_layout.py    Generates the layout pictures of the blocks
 # ---------------------------------------------------------------------------
 # Run with the Python that carries the klayout module ($PYTHON_EXE):
 #   $PYTHON_EXE layout/plot_layout.py build/layout/levelgate_sampler.gds \
 #       doc/levelgate_sampler_layout.png
+#   $PYTHON_EXE layout/plot_layout.py \
+#       build/flow/results/ihp-sg13g2/levelgate_ctrl/base/6_final.gds \
+#       doc/levelgate_ctrl_layout.png
 
 import os
 import sys

@@ -102,7 +102,8 @@ rows of their own. Noise figures are estimates from .noise.
 
 The crossings of the supply, temperature and passive ranges are in
 doc/crossings.rst, the offsets in doc/offsets.rst, the layout picture in
-doc/levelgate_sampler_layout.png.
+doc/levelgate_sampler_layout.png. The routed controller from `make flow` is
+drawn in doc/levelgate_ctrl_layout.png.
 
 ## 3 Setting up
 
@@ -117,9 +118,11 @@ make test
 Both install what they need first (Debian's libopenblas-dev, then a virtual
 environment in .venv from requirements.txt). The sign-off command `signoff`,
 ngspice and Magic with the IHP SG13G2 kit under PDK_ROOT are required tools
-and are not installed by the project. Only a last line of `SIGNOFF PASS` from
-`signoff run` means that the design is signed off; `SIGNOFF OPEN` means that
-everything that failed stands in signoff/pending.
+and are not installed by the project, as are OpenROAD and
+OpenROAD-flow-scripts at FLOW_HOME for the controller's flow. Only a last
+line of `SIGNOFF PASS` from `signoff run` means that the design is signed
+off; `SIGNOFF OPEN` means that everything that failed stands in
+signoff/pending.
 
 CI runs `.ci/run` (also `make ci`). It installs the Debian packages, runs the
 test command `make test`, draws the sampler (`make layout`), then runs
@@ -139,6 +142,7 @@ The targets are listed below. CORNER is tt, ss or ff (default tt).
 | make bias, make comparator, make clockgen | the block benches at CORNER |
 | make crossings | the shortest bench of each block and the modulator at dc = 0 at six crossings of the ranges, outside CI; writes doc/crossings.rst |
 | make offsets | the comparator and OTA input offsets over 10 fixed-seed samples at tt |
+| make flow | the stock OpenROAD flow of the controller into build/flow, then its setup and hold slack at the slow and fast corners and the routing violations |
 | make test | the pytest tests of the measurement code |
 | make ci | .ci/run, what CI runs |
 | make budget, make datasheet | not built yet (signoff/pending); they exit with an error |
@@ -148,10 +152,11 @@ The targets are listed below. CORNER is tt, ss or ff (default tt).
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written ngspice subcircuit a block |
-| layout/ | the Magic Tcl script of the sampler and the script that draws its picture |
+| layout/ | the Magic Tcl script of the sampler and the script that draws the layout pictures |
+| flow/ | the OpenROAD flow of the controller: design configuration, constraints, run script and slack readout |
 | benches/ | plain ngspice decks, one a bench |
 | analysis/ | measurement code: spectrum (FFT, THD, static THD, SNDR, decimation) and bitstream mean and power |
 | crossings/ | configuration of the crossing corners (kept out of CI) and the script that writes their table |
-| tests/ | pytest tests of analysis/ and crossings/ on synthetic records, and the planted faults |
+| tests/ | pytest tests of analysis/, crossings/ and the flow's figure reader on synthetic records, and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, design notes, crossings and offsets results, layout picture |
+| doc/ | design review table, design notes, crossings and offsets results, layout pictures |

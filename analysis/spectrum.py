@@ -102,6 +102,12 @@ def read_pairs(path):
     return np.array(pairs)
 
 
+def read_static_transfer(path):
+    """(inputs, outputs) of a static record: each input level and its error in uV."""
+    pairs = read_pairs(path)
+    return pairs[:, 0], pairs[:, 0] + 1e-6 * pairs[:, 1]
+
+
 def power_spectrum(record, window_name=None):
     """One-sided power per bin, with the window's mean removed from scale."""
     record = np.asarray(record, dtype=float)
@@ -281,9 +287,8 @@ def main(argv=None):
 
     try:
         if arguments.command == "static":
-            pairs = read_pairs(arguments.file)
-            outputs = pairs[:, 0] + 1e-6 * pairs[:, 1]
-            value = static_thd_db(pairs[:, 0], outputs, arguments.amplitude)
+            inputs, outputs = read_static_transfer(arguments.file)
+            value = static_thd_db(inputs, outputs, arguments.amplitude)
             print(f"thd_static_db = {value:.2f}")
             return 0
         record = read_record(arguments.file)

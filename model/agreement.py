@@ -34,10 +34,10 @@ CYCLES = 256
 # a transient, and without settling, which leaves no residue at DC.
 EFFECTS = ("leakage", "offset")
 
-# Reads of the bench that come before the model's first read. The
-# controller registers the preset bit once more before the loop's first
-# integration, so the transistor stream starts with one more +1.
-LEADING_READS = 0
+# The bench reads the controller's register, which holds the bit of the
+# previous clk edge, so its first read after rst falls is the preset bit of
+# the reset cycle, one +1 ahead of the model's first read.
+LEADING_READS = 1
 
 
 def transistor_bits(env, dc, cycles):

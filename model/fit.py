@@ -79,8 +79,8 @@ def switch_distortion(folder_switch, folder_static):
     """HD2 and HD3 of the sampled record and of the static transfer."""
     record = spectrum.read_record(os.path.join(folder_switch, "switch_samples.txt"))
     high = spectrum.harmonic_levels_db(record, (2, 3))
-    pairs = spectrum.read_pairs(os.path.join(folder_static, "switch_static.txt"))
-    tone = spectrum.static_tone(pairs[:, 0], pairs[:, 1], AMPLITUDE_V)
+    inputs, outputs = spectrum.read_static_transfer(os.path.join(folder_static, "switch_static.txt"))
+    tone = spectrum.static_tone(inputs, outputs, AMPLITUDE_V)
     low = spectrum.harmonic_levels_db(tone, (2, 3), max_residual=1e-6)
     return {"amplitude_v": AMPLITUDE_V,
             "tones_hz": [STATIC_TONE_HZ, SWITCH_TONE_HZ],

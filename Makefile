@@ -13,7 +13,7 @@ export PDK := ihp-sg13g2
 # post scripts run python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup layout switch opamp modulator bias comparator clockgen \
+.PHONY: setup layout extracted switch opamp modulator reset_phase bias comparator clockgen \
         logic crossings offsets flow test ci budget datasheet clean
 
 # ---------------------------------------------------------------------------
@@ -48,6 +48,18 @@ layout:
 	rm -f $(GDS)
 	$(MAKE) $(GDS)
 
+# Magic writes each finger as a device of its own, so the modulator's
+# configuration simulates the extraction with the fingers merged back into
+# multi-finger devices, about a quarter less CPU time in the modulator bench.
+MERGED := build/merged/levelgate_sampler.spice
+
+$(MERGED): $(GDS) layout/merge_fingers.py
+	signoff extract signoff/levelgate_sampler.toml levelgate_sampler
+	mkdir -p build/merged
+	python3 layout/merge_fingers.py build/extracted/levelgate_sampler.spice $@
+
+extracted: $(MERGED)
+
 # ---------------------------------------------------------------------------
 # Controller
 # ---------------------------------------------------------------------------
@@ -65,21 +77,26 @@ logic: $(COSIM)
 # ---------------------------------------------------------------------------
 # Benches, one corner at a time
 # ---------------------------------------------------------------------------
-switch: setup $(GDS)
+switch: setup $(MERGED)
 	$(SIM) switch --corner $(CORNER)
 	$(SIM) switch_static --corner $(CORNER)
 
-opamp: setup $(GDS)
+opamp: setup $(MERGED)
 	$(SIM) ota_ac --corner $(CORNER)
 	$(SIM) ota_stb --corner $(CORNER)
 	$(SIM) ota_cm --corner $(CORNER)
 	$(SIM) ota_noise --corner $(CORNER)
 	$(SIM) ota_settle --corner ss
 
-modulator: setup $(GDS)
+modulator: setup $(MERGED) $(COSIM)
 	$(SIM) modulator --corner $(CORNER) --at dc=-0.5,0,0.5 --at rst_delay=20n
 
-bias comparator clockgen: setup $(GDS)
+# The reset release at the two ends of the window that a register on clk and
+# a late release would hit, dc = 0 at tt, outside CI for its CPU time
+reset_phase: setup $(MERGED) $(COSIM)
+	$(SIM) modulator --corner tt --at dc=0 --at rst_delay=0.3n,350n -j 2
+
+bias comparator clockgen: setup $(MERGED)
 	$(SIM) $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
@@ -91,7 +108,7 @@ CROSSCONFIG := crossings/levelgate_crossings.toml
 CROSSINGS   := ss_hot_low,ff_hot_low,ss_cold_high,ff_cold_high,ss_passives_bcs,ff_passives_wcs
 CROSSBENCH  := bias clockgen comparator ota_stb switch resonator
 
-crossings: setup $(GDS)
+crossings: setup $(MERGED) $(COSIM)
 	mkdir -p build/crossings
 	-signoff sim $(CROSSCONFIG) $(CROSSBENCH) --corner $(CROSSINGS) --samples 0 \
 	  -j 2 --out build/crossings/blocks > build/crossings/blocks.log 2>&1 & \
@@ -103,7 +120,7 @@ crossings: setup $(GDS)
 	  build/crossings/blocks.log build/crossings/modulator.log
 
 # Input offsets of the comparator and both OTAs, 10 fixed-seed samples at tt
-offsets: setup $(GDS)
+offsets: setup $(MERGED)
 	$(SIM) comparator ota_ac --corner tt --samples 10 -j 4
 
 # ---------------------------------------------------------------------------
@@ -120,7 +137,7 @@ flow:
 # run folder; the budget turns each effect on alone from those parameters.
 BUDGET := build/budget/$(CORNER)
 
-budget: setup $(GDS)
+budget: setup $(MERGED)
 	rm -rf $(BUDGET)
 	$(SIM) model --corner $(CORNER) --out $(BUDGET)
 	$(PYTHON) model/levelgate_model.py --params $(BUDGET)/spec/model/$(CORNER)/params.json \

@@ -12,6 +12,7 @@ from pathlib import Path
 UNCONSTRAINED = 1e30
 SLACK_NAMES   = ("setup", "hold")
 DRC_KEY       = "detailedroute__route__drc_errors"
+ANTENNA_KEY   = "detailedroute__antenna__violating__nets"
 
 
 class FigureError(ValueError):
@@ -45,16 +46,22 @@ def read_slack(text):
 
 
 def read_violations(text):
+    """DRC errors after routing plus nets that break an antenna rule."""
     try:
         metrics = json.loads(text)
     except json.JSONDecodeError as error:
         raise FigureError(f"route metrics are not JSON: {error}") from None
-    if not isinstance(metrics, dict) or DRC_KEY not in metrics:
-        raise FigureError(f"route metrics hold no {DRC_KEY}")
-    count = metrics[DRC_KEY]
-    if isinstance(count, bool) or not isinstance(count, int) or count < 0:
-        raise FigureError(f"{DRC_KEY} is not a count: {count!r}")
-    return count
+    if not isinstance(metrics, dict):
+        raise FigureError("route metrics are not an object")
+    total = 0
+    for key in (DRC_KEY, ANTENNA_KEY):
+        if key not in metrics:
+            raise FigureError(f"route metrics hold no {key}")
+        count = metrics[key]
+        if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+            raise FigureError(f"{key} is not a count: {count!r}")
+        total += count
+    return total
 
 
 # ---------------------------------------------------------------------------

@@ -16,7 +16,8 @@ import figures  # noqa: E402
 from figures import FigureError  # noqa: E402
 
 ROUTE = {"detailedroute__route__wirelength": 1520,
-         "detailedroute__route__drc_errors": 3}
+         "detailedroute__route__drc_errors": 3,
+         "detailedroute__antenna__violating__nets": 0}
 
 
 # ---------------------------------------------------------------------------
@@ -58,10 +59,18 @@ def test_violations_known_answer():
     assert figures.read_violations(json.dumps(ROUTE)) == 3
 
 
+def test_violations_count_antenna_nets():
+    route = dict(ROUTE, **{"detailedroute__antenna__violating__nets": 2})
+    assert figures.read_violations(json.dumps(route)) == 5
+
+
 @pytest.mark.parametrize("text", [
     "",
     "{\"detailedroute__route__drc_errors\": 0",
     json.dumps({"detailedroute__route__wirelength": 1520}),
+    json.dumps({"detailedroute__route__drc_errors": 0}),
+    json.dumps({"detailedroute__route__drc_errors": 0,
+                "detailedroute__antenna__violating__nets": -2}),
     json.dumps({"detailedroute__route__drc_errors": -1}),
     json.dumps({"detailedroute__route__drc_errors": 2.5}),
     json.dumps({"detailedroute__route__drc_errors": "0"}),

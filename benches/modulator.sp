@@ -2,10 +2,8 @@ levelgate modulator on transistors at a DC input
 * ---------------------------------------------------------------------------
 * modulator.sp    Whole modulator at a DC input, bitstream and power
 * ---------------------------------------------------------------------------
-* The controller runs in Icarus through d_cosim. enable is requested at
-* 10 ns, en rises on the third clk edge (900 ns), rst falls on the 16th edge
-* after it (7300 ns) and reaches the modulator rst_delay later. The post
-* script reads the controller's registered dout at the 256 rising edges of
+* en rises at 10 ns, rst is held for 16 clocks and falls rst_delay after the
+* 17th clk rising edge. The post script reads dout at the 256 rising edges of
 * clk that follow.
 
 .include circuits/levelgate_integrator1.spice
@@ -29,37 +27,22 @@ vinns  vinns 0     {vcm - 0.3 * dc}
 rinn   vinns vinn  50
 
 * ---------------------------------------------------------------------------
-* Clock and enable request
+* Clock and control
 * ---------------------------------------------------------------------------
-vclks  clks   0     pulse(0 {vdd} 100n 1n 1n 199n 400n)
-rclk   clks   clk   50
-vens   ens    0     pulse(0 {vdd} 10n 1n 1n 1 2)
-varst  arst_n 0     pwl(0 0 50n 0 51n {vdd})
-
-* ---------------------------------------------------------------------------
-* Controller
-* ---------------------------------------------------------------------------
-* Inputs and outputs are vectors, most significant bit first. The d_buffer
-* holds rst_delay of wiring between the controller's rst and the modulator,
-* so that the reset_phase row can move the release against clk.
+vclks  clks  0     pulse(0 {vdd} 100n 1n 1n 199n 400n)
+rclk   clks  clk   50
+vens   ens   0     pulse(0 {vdd} 10n 1n 1n 1 2)
+ren    ens   en    50
+* 20 ns as a controller will do it; the reset_phase row moves it
 .param rst_delay = 20n
-actl_in  [clk arst_n ens bit] [clk_d arst_n_d enable_d bit_d] ctl_in
-actl     [clk_d arst_n_d enable_d bit_d] [en_d rst_q dout_d dvalid_d ovl_d] ctl
-arst_dly rst_q rst_d ctl_delay
-actl_out [en_d rst_d dout_d dvalid_d ovl_d] [ens_c rsts dout dvalid ovl] ctl_out
-ren      ens_c  en    50
-rrst     rsts   rst   50
-
-.model ctl_in    adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-.model ctl       d_cosim simulation="ivlng" sim_args=["$ROOT/build/levelgate_ctrl_cosim.vvp"]
-.model ctl_delay d_buffer rise_delay=1p fall_delay={rst_delay}
-.model ctl_out   dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+vrsts  rsts  0     pulse({vdd} 0 {6500n + rst_delay} 1n 1n 1 2)
+rrst   rsts  rst   50
 
 * ---------------------------------------------------------------------------
-* Modulator
+* Modulator and the register that reads dout
 * ---------------------------------------------------------------------------
-xdut   vdd 0 vinp vinn vrefp vrefn vcm clk en rst bit levelgate_modulator
-cbit   bit    0     20f
+xdut   vdd 0 vinp vinn vrefp vrefn vcm clk en rst dout levelgate_modulator
+cdout  dout  0     20f
 
 * At the default reltol the transient stalls with a timestep of 1e-21 s a
 * few ns after a clk rising edge, once in some tens of cycles. reltol 1e-4
@@ -68,7 +51,7 @@ cbit   bit    0     20f
 * corner was made with it.
 .option reltol=1e-4 rshunt=1e10
 
-.tran 2n 110.2u
+.tran 2n 109u
 .save v(clk) v(rst) v(dout) i(vdd)
 
 .control

@@ -387,3 +387,41 @@ found no initial operating point for the switch bench at tt and at six of
 its ten mismatch samples, the resonator at tt and ota_ac at ss ("Transient
 op failed", node vcm). These benches now set rshunt = 1e10 as the modulator
 bench does, and signoff sim then found the point at tt, ss and ff.
+
+5 Model, controller and run time
+================================
+
+5.1 Static distortion read as raw error
+---------------------------------------
+
+The first model fit took the second column of the static switch record as
+the sampled output, while the bench writes the error in uV there. The fit
+then gave HD3 of -71 dB at the slow tone and a model SNDR of 67.9 dB at tt.
+spectrum.py now reads the record once (read_static_transfer) for both the
+static THD and the fit, and the fitted HD3 at the slow tone is -117 dB at tt.
+
+5.2 Extracted fingers
+---------------------
+
+Magic writes every finger of the 40-finger switches as a device of its own,
+so the extracted sampler held 112 MOS instances against 32 in the schematic.
+The modulator bench at tt and dc = +0.5 took 2,072 CPU seconds on that
+netlist and 1,543 s with the fingers merged back (layout/merge_fingers.py,
+the same 226,000 timepoints and 803,000 iterations), so the modulator's
+configuration signs off on the merged extraction, which signoff matches
+against the schematic as it does Magic's.
+
+5.3 Step control at the clock edges
+-----------------------------------
+
+About 70 % of the modulator bench's timepoints lie in the 20 ns after each
+clk edge, where the clock generator, the doubler and the latch all switch
+(tt, dc = +0.5, 615 timepoints a cycle). Three changes of the step control
+were run against the stall of note 1.4 at tt and dc = +0.5, each with the
+merged sampler: itl4 = 100 at the default reltol stopped with a timestep too
+small at 14.9 us (node vcm), and trtol = 70 and trtol = 35 at reltol = 1e-4,
+which loosen only the truncation error, stopped at 20.9 us and 21.3 us
+(node vcm). A 5 ns time-step limit instead of 2 ns ran through, with 9 % fewer
+timepoints. The stall therefore follows the size of the steps taken across
+the edges rather than the Newton tolerance, and reltol = 1e-4 with the
+default trtol stays.

@@ -34,10 +34,9 @@ CYCLES = 256
 # a transient, and without settling, which leaves no residue at DC.
 EFFECTS = ("leakage", "offset")
 
-# The bench reads the controller's register, which holds the bit of the
-# previous clk edge, so its first read after rst falls is the preset bit of
-# the reset cycle, one +1 ahead of the model's first read.
-LEADING_READS = 1
+# Reads of the bench ahead of the model's first read. Both start at the
+# first clk edge after rst falls, where the latch still holds its preset.
+LEADING_READS = 0
 
 
 def transistor_bits(env, dc, cycles):

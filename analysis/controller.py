@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# controller.py    Controller figures of a modulator transient
+# ---------------------------------------------------------------------------
+"""Reads the modulator run by its controller and prints the controller's figures.
+
+Command line:
+    controller.py TRACE --vdd VDD [--cycles 32]
+
+TRACE is ngspice wrdata output with wr_singlescale and wr_vecnames set and
+the columns time, v(clk), v(en), v(rst), v(dout), v(dvalid), v(bit). en is
+requested at 10 ns. The figures count rising edges of clk:
+
+    en_cycles            edges from the request up to en rising
+    rst_cycles           edges after en rises up to rst falling
+    dvalid_cycles        edges after rst falls up to dvalid rising
+    register_mismatches  reads where the registered dout differs from the
+                         modulator's bit of the edge before, over the
+                         cycles after rst falls
+
+A read between 0.2 vdd and 0.8 vdd, a missing edge or a garbled trace gives
+no figure.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from bitstream import TraceError, crossings  # noqa: E402
+
+COLUMNS = ("v(clk)", "v(en)", "v(rst)", "v(dout)", "v(dvalid)", "v(bit)")
+REQUEST_S = 10e-9
+LOW_FRACTION = 0.2
+HIGH_FRACTION = 0.8
+
+
+def read_trace(path):
+    """Columns of a wrdata file by name, time first."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise TraceError(f"cannot read {path}: {error.strerror}") from error
+    except UnicodeDecodeError as error:
+        raise TraceError(f"{path} is not a text trace") from error
+    missing = [name for name in COLUMNS if name not in header]
+    if not header or missing:
+        raise TraceError(f"{path} lacks the columns {', '.join(missing) or 'all'}")
+    try:
+        data = np.array([[float(x) for x in row] for row in rows])
+    except ValueError as error:
+        raise TraceError(f"{path} holds a line that is not numbers") from error
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise TraceError(f"{path} has rows of the wrong width or too few rows")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise TraceError(f"{path} holds values that are not finite or time running backwards")
+    return data[:, 0], {name: data[:, header.index(name)] for name in COLUMNS}
+
+
+def first(times, what):
+    if len(times) == 0:
+        raise TraceError(f"{what} never happens")
+    return times[0]
+
+
+def levels(time, wave, at, vdd, name):
+    """Logic levels (+1, -1) of wave at the given times."""
+    values = np.interp(at, time, wave)
+    undecided = (values > LOW_FRACTION * vdd) & (values < HIGH_FRACTION * vdd)
+    if np.any(undecided):
+        raise TraceError(f"{int(undecided.sum())} reads of {name} are mid-rail")
+    return np.where(values >= HIGH_FRACTION * vdd, 1, -1)
+
+
+def figures(time, columns, vdd, cycles):
+    """The controller's figures as a dictionary."""
+    half = vdd / 2
+    edges = crossings(time, columns["v(clk)"], half, rising=True)
+    en_rise = first(crossings(time, columns["v(en)"], half, rising=True), "en rising")
+    rst_fall = first(crossings(time, columns["v(rst)"], half, rising=False), "rst falling")
+    dvalid_rise = first(crossings(time, columns["v(dvalid)"], half, rising=True),
+                        "dvalid rising")
+    if not REQUEST_S < en_rise < rst_fall < dvalid_rise:
+        raise TraceError("en, rst and dvalid change in the wrong order")
+
+    def count(start, stop):
+        return int(np.count_nonzero((edges > start) & (edges <= stop)))
+
+    after = edges[edges > rst_fall][:cycles + 1]
+    if len(after) < cycles + 1:
+        raise TraceError(f"only {len(after)} of {cycles + 1} clock edges after rst falls")
+    registered = levels(time, columns["v(dout)"], after[1:], vdd, "dout")
+    modulator = levels(time, columns["v(bit)"], after[:-1], vdd, "bit")
+    return {"en_cycles": count(REQUEST_S, en_rise),
+            "rst_cycles": count(en_rise, rst_fall),
+            "dvalid_cycles": count(rst_fall, dvalid_rise),
+            "register_mismatches": int(np.count_nonzero(registered != modulator))}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("trace")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--cycles", type=int, default=32)
+    arguments = parser.parse_args(argv)
+    try:
+        if not math.isfinite(arguments.vdd) or arguments.vdd <= 0:
+            raise TraceError("vdd must be a positive number")
+        time, columns = read_trace(arguments.trace)
+        values = figures(time, columns, arguments.vdd, arguments.cycles)
+    except TraceError as error:
+        print(f"controller.py: {error}", file=sys.stderr)
+        return 2
+    for name, value in values.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

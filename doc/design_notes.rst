@@ -425,3 +425,29 @@ which loosen only the truncation error, stopped at 20.9 us and 21.3 us
 timepoints. The stall therefore follows the size of the steps taken across
 the edges rather than the Newton tolerance, and reltol = 1e-4 with the
 default trtol stays.
+
+5.4 Controller in the loop
+--------------------------
+
+The modulator bench with the controller in d_cosim took 1,035 timepoints a
+cycle against 615 with en and rst from sources (tt, dc = +0.5, the first
+10 us). The extra points lie in the 20 ns after every clk edge. Taking the
+dout, dvalid and ovl bridges out, lengthening the bridge delays to 1 ns,
+and tying the controller's bit input changed nothing, and an adc_bridge on
+clk into a d_buffer, or a d_osc clock alone, cost exactly as much as the
+whole controller. Any XSPICE event source in the deck therefore tightens the
+steps at the analog edges. At about 43 CPU minutes a run, the nine modulator
+and nine agreement runs would take CI past its 120 minutes, so the 256-cycle
+benches drive en and rst from sources with the controller's timing, and
+modulator_ctrl runs the modulator from the controller for 32 cycles after the
+release.
+
+5.5 First free bit
+------------------
+
+The comparator preset is released at a clk rising edge, and the SR latch
+then takes the decision that the regenerative latch holds from the falling
+edge before, so the first free bit reaches dout 1.3 ns after that rising
+edge (tt), while every later bit changes after a falling edge. The
+controller registers dout on the rising edge and takes the preset there in
+simulation, with 1.3 ns of hold margin.

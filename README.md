@@ -35,6 +35,7 @@ resonator feedback from the second integrator into the first.
 | levelgate_integrator1 | circuits/levelgate_integrator1.spice | level: sampler, network1 and one OTA |
 | levelgate_integrator2 | circuits/levelgate_integrator2.spice | level: network2 and one OTA |
 | levelgate_modulator | circuits/levelgate_modulator.spice | top level: integrators, comparator, DAC drive, clocks, bias, output driver |
+| levelgate_ctrl | rtl/levelgate_ctrl.sv, flow/ | SystemVerilog controller: enable synchroniser, reset sequencer, output register, overload flag |
 
 The top-level ports are listed below.
 
@@ -48,6 +49,35 @@ The top-level ports are listed below.
 | en | in | high for operation; low stops the bias, the doubler and the clocks |
 | rst | in | high shorts Ci1 and Ci2 and presets the comparator to q = 1; the integrators leave reset at the first clk rising edge after rst falls and the comparator one clock later |
 | dout | out | bitstream, read on the rising edge of clk |
+
+The controller levelgate_ctrl sits between the system and the ports en and
+rst. It synchronises enable to clk in two flip-flops and raises en on the
+third rising edge after enable rises. rst is high while en is low and falls
+on the 16th edge after en rises (6.4 us), so that the bias, the doubler and
+the common-mode loops settle, and dvalid follows two edges later. dout
+registers the modulator's bit on every rising edge of clk, and ovl is
+asserted on the 32nd equal bit and released on the first differing bit, with
+its counter cleared while rst is high. arst_n forces every output low at
+once. Its ports are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 2.5 MHz master clock |
+| arst_n | in | asynchronous reset, active low |
+| enable | in | enable request, asynchronous to clk |
+| bit_in | in | the modulator's dout |
+| en | out | modulator enable |
+| rst | out | modulator reset |
+| dout | out | registered bitstream |
+| dvalid | out | high while dout is valid |
+| ovl | out | high after 32 equal bits |
+
+The behavioural model (model/levelgate_model.py) is the loop of the
+architecture with finite-gain leakage, slew-limited and linear settling,
+kT/C noise, OTA noise (an estimate from .noise), the sampler's distortion
+with its dependence on tone frequency, the offsets and the resonator's g.
+The model and agreement benches fit it to the block benches of their corner
+(model/fit.py) through signoff's header and netlist.
 
 ## 2 Results
 

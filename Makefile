@@ -126,9 +126,22 @@ budget: setup $(GDS)
 	$(PYTHON) model/levelgate_model.py --params $(BUDGET)/spec/model/$(CORNER)/params.json \
 	  --budget --tones 1000,3000,7000,13000,19000 --points 131072
 
-datasheet:
-	@echo "make datasheet: not built yet (signoff/pending)"
-	@exit 1
+# The datasheet reads the last signoff run of both configurations and adds
+# the switch_ron curves at every corner, extracted and schematic.
+RUN       := build/signoff/levelgate
+SAMPLER   := build/signoff/levelgate_sampler
+DATASHEET := build/datasheet
+
+datasheet: setup $(GDS)
+	@for run in $(RUN) $(SAMPLER); do \
+	  test -f $$run/spec/values.csv || \
+	    { echo "make datasheet: $$run/spec/values.csv is missing, run signoff run first"; exit 1; }; \
+	done
+	rm -rf $(DATASHEET)
+	$(SIM) switch_ron --corner tt,ss,ff -j 2 --out $(DATASHEET)/extracted
+	$(SIM) switch_ron --corner tt,ss,ff -j 2 --schematic --out $(DATASHEET)/schematic
+	$(PYTHON) doc/datasheet.py --run $(RUN) --sampler-run $(SAMPLER) --ron $(DATASHEET) \
+	  --flow $(RUN)/spec/flow/tt/flow --out doc
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

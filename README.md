@@ -145,7 +145,8 @@ The targets are listed below. CORNER is tt, ss or ff (default tt).
 | make flow | the stock OpenROAD flow of the controller into build/flow, then its setup and hold slack at the slow and fast corners and the routing violations |
 | make test | the pytest tests of the measurement code |
 | make ci | .ci/run, what CI runs |
-| make budget, make datasheet | not built yet (signoff/pending); they exit with an error |
+| make budget | not built yet (signoff/pending); it exits with an error |
+| make datasheet | the switch_ron bench (RON of the compensated and a plain switch against the input level) at tt, ss and ff, extracted and schematic, then doc/datasheet.py, which writes doc/datasheet.md and its figures from the last `signoff run` of both configurations; it stops when either values.csv is missing |
 
 ## 5 Layout of the project
 
@@ -159,4 +160,4 @@ The targets are listed below. CORNER is tt, ss or ff (default tt).
 | crossings/ | configuration of the crossing corners (kept out of CI) and the script that writes their table |
 | tests/ | pytest tests of analysis/, crossings/ and the flow's figure reader on synthetic records, and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, design notes, crossings and offsets results, layout pictures |
+| doc/ | design review table, design notes, crossings and offsets results, layout pictures, and the datasheet generator |

@@ -36,8 +36,10 @@ The table gives every finding with its severity, its fix, and its coverage.
        11.5 kHz (g = 1.68e-3), for 72.8 dB to 73.7 dB. The 74 dB stretch row
        lies above this limit.
      - The spectrum test on a pydsm bitstream of the resonator loop
-       (73.0 dB at 1 kHz). Not yet covered: the model bench with the
-       resonator on and off.
+       (73.0 dB at 1 kHz), tests/test_model.py (the ideal loop with and
+       without the resonator), and the model bench, which prints
+       sndr_no_resonator_db beside sndr_db at every corner (68.5 dB against
+       71.6 dB at tt, signoff sim of the model bench at tt, ss and ff).
    * - 1
      - An unwindowed FFT of a coherent single-bit stream reads about 3 dB
        low, because out-of-band noise leaks into the band.
@@ -53,8 +55,9 @@ The table gives every finding with its severity, its fix, and its coverage.
      - Sampler target of -85 dB at typical and -82 dB at every corner and
        mismatch sample. Noise figures corrected to 79.3 dB thermal SNR.
      - switch bench at tt, ss, ff and 10 mismatch samples (rows thd,
-       thd_mismatch). Not yet covered: the model's frequency-dependent
-       switch distortion.
+       thd_mismatch). The model bench fits HD2 and HD3 from the 19.53 kHz
+       record and from the static transfer, interpolates them at each tone
+       and prints them beside the tone's SNDR.
    * - 3
      - OTA1 sized for 10 MHz and 10 V/us leaves a slew-dependent residual
        of 1.8e-3 after a kicked packet.
@@ -76,9 +79,10 @@ The table gives every finding with its severity, its fix, and its coverage.
      - rst presets the SR latch to q = 1, released one clock after the
        integrators, so the first free decision sees x2 = -a2. A mid-rail
        read of dout gives no figure.
-     - modulator bench at dc = 0, -0.5, +0.5 with every read checked, and
-       tests/test_bitstream.py. Not yet covered: the model's tie rule and
-       first bit.
+     - modulator bench at dc = 0, -0.5, +0.5 with every read checked,
+       tests/test_bitstream.py, the tie rule and forced first reads in
+       tests/test_model.py, and the agreement bench, which starts the model
+       from the same reset state and first bit.
    * - 6
      - The dynamic CMFB leaves nodes without a DC path, so .op puts the
        output common mode 0.3 V off.
@@ -110,7 +114,9 @@ The table gives every finding with its severity, its fix, and its coverage.
      - major
      - The ideal model is compared on in-band noise averaged over at least
        8 tones.
-     - Not yet covered: the model is pending.
+     - tests/test_model.py: in-band noise averaged over 16 tones at 2^17
+       points against simulateDSM, 0.10 dB apart with the resonator and
+       0.12 dB without, while single tones differ by up to 1.1 dB.
    * - R1
      - No bench checks the resonator in the circuit. Cg wired across x2
        doubles g, crossed outputs reverse its sign (about 65 dB), and the DC
@@ -119,8 +125,9 @@ The table gives every finding with its severity, its fix, and its coverage.
      - Each side's Cg samples its own x2 against vcm and is dumped into the
        other side's summing node, so g = Cg / Ci1 with the right sign.
      - resonator bench at every corner: a forced x2 of +-0.3 V and the signed
-       x1 step per cycle (project row resonator_g). Not yet covered: the
-       model taking its g from this bench.
+       x1 step per cycle (project row resonator_g). The model takes its g
+       from this bench, and fault_model_circuit (Cg sampled across x2p and
+       x2n) must fail resonator_g.
 
 3 Review of the first cut
 =========================
@@ -147,9 +154,10 @@ coverage.
        flip-flops: the integrators leave reset at the first clk rising
        edge after rst falls and the preset one clock later.
      - clockgen rows reset_release_integrators and reset_release_comparator
-       (rst 0.3 ns, 5 ns and 550 ns after clk rises, every corner), and the
-       modulator row reset_phase (rst 0.3 ns after clk rises and 150 ns
-       after it falls, tt, dc = 0).
+       (rst 0.3 ns, 5 ns and 550 ns after clk rises, every corner), and
+       make reset_phase (the modulator at tt, dc = 0, rst 0.3 ns after clk
+       rises and 150 ns after it falls), which was taken out of CI for its
+       CPU time.
    * - C2
      - No bench gave the OTA noise, the offsets, the distortion at an
        in-band tone or stage 2 settling, which the model must take from
@@ -158,8 +166,9 @@ coverage.
      - ota_noise deck with held operating point, OTA offsets in ota_ac and
        the comparator offset in its bench, the static switch bench for slow
        tones, a stage 2 case in ota_settle.
-     - Those benches at tt, ss and ff, make offsets (10 samples at tt).
-       Not yet covered: the model that reads them.
+     - Those benches at tt, ss and ff, make offsets (10 samples at tt),
+       and the model and agreement benches, which run them at their corner
+       and fit the model to them (model/fit.py).
    * - C3
      - The switch bench loaded Cs1 with bench copies of the stage 1
        switches and a bench current source, and the OTA benches carried
@@ -176,7 +185,9 @@ coverage.
      - major
      - The stall sits on the p1 edges. Three changes in the circuit and
        three diagnostic runs moved it but did not remove it (design note
-       1.4), so reltol = 1e-4 stays.
+       1.4), and three changes of the step control stalled too (design note
+       5.3), so reltol = 1e-4 stays. The extraction is simulated with its
+       fingers merged, 26 % less CPU time.
      - Not covered: listed as modulator_cpu and ci_time in signoff/pending.
    * - C5
      - The clock generator bench loaded p1 and p2 with 150 fF against about

@@ -166,6 +166,7 @@ The targets are listed below. CORNER is tt, ss or ff (default tt).
 | Target | Runs |
 |---|---|
 | make layout | the Magic script of the sampler, writes build/layout/levelgate_sampler.gds |
+| make extracted | the sampler's extraction with each device's fingers merged, build/merged/levelgate_sampler.spice, which the modulator's configuration simulates |
 | make switch CORNER=ss | the compensated switch pair into the real first integrator, 0.6 Vpp differential at 19.53 kHz, 128 coherent samples, prints thd_db; then the static transfer at 16 held inputs (thd_static_db, which stands for slow tones) |
 | make opamp | ota_ac, ota_stb, ota_cm and ota_noise at CORNER, and ota_settle at ss |
 | make modulator CORNER=ff | the whole modulator on transistors for 256 cycles at DC inputs of -0.5, 0 and +0.5 of full scale |
@@ -173,9 +174,11 @@ The targets are listed below. CORNER is tt, ss or ff (default tt).
 | make crossings | the shortest bench of each block and the modulator at dc = 0 at six crossings of the ranges, outside CI; writes doc/crossings.rst |
 | make offsets | the comparator and OTA input offsets over 10 fixed-seed samples at tt |
 | make flow | the stock OpenROAD flow of the controller into build/flow, then its setup and hold slack at the slow and fast corners and the routing violations |
-| make test | the pytest tests of the measurement code |
+| make reset_phase | the modulator at tt and dc = 0 with rst falling 0.3 ns after clk rises and 150 ns after it falls, outside CI |
+| make logic | the controller's self-checking testbench and its reset test in Icarus (failures, unknown_outputs) |
+| make test | the pytest tests of the measurement code, the model, the controller benches and the generators |
 | make ci | .ci/run, what CI runs |
-| make budget | not built yet (signoff/pending); it exits with an error |
+| make budget CORNER=ff | the model bench at CORNER (block benches, fit, SNDR), then the SNDR with every effect and with each effect alone (quantisation, kT/C, OTA noise, distortion, settling and leakage, offset) |
 | make datasheet | the switch_ron bench (RON of the compensated and a plain switch against the input level) at tt, ss and ff, extracted and schematic, then doc/datasheet.py, which writes doc/datasheet.md and its figures from the last `signoff run` of both configurations; it stops when either values.csv is missing |
 
 ## 5 Layout of the project
@@ -183,11 +186,13 @@ The targets are listed below. CORNER is tt, ss or ff (default tt).
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written ngspice subcircuit a block |
-| layout/ | the Magic Tcl script of the sampler and the script that draws the layout pictures |
+| layout/ | the Magic Tcl script of the sampler, the finger merger of its extraction and the script that draws the layout pictures |
+| rtl/ | the controller in SystemVerilog and its d_cosim wrapper |
+| model/ | the behavioural model, its fit to the block benches, and the model and agreement benches |
 | flow/ | the OpenROAD flow of the controller: design configuration, constraints, run script and slack readout |
 | benches/ | plain ngspice decks, one a bench |
-| analysis/ | measurement code: spectrum (FFT, THD, static THD, SNDR, decimation) and bitstream mean and power |
+| analysis/ | measurement code: spectrum (FFT, THD, harmonics, static THD, SNDR, decimation), bitstream mean and power, controller figures |
 | crossings/ | configuration of the crossing corners (kept out of CI) and the script that writes their table |
-| tests/ | pytest tests of analysis/, crossings/ and the flow's figure reader on synthetic records, and the planted faults |
+| tests/ | pytest tests on synthetic records and known answers, the controller's Icarus testbenches (tests/logic/), test inputs (tests/cases/) and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design review table, design notes, crossings and offsets results, layout pictures, and the datasheet generator |

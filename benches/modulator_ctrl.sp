@@ -70,7 +70,7 @@ cbit   bit    0     20f
 * corner was made with it.
 .option reltol=1e-4 rshunt=1e10
 
-.tran 2n 20.2u
+.tran 2n 20.8u
 .save v(clk) v(en) v(rst) v(dout) v(dvalid) v(bit) i(vdd)
 
 .control

@@ -189,8 +189,9 @@ vfo2   fo2  0    dc 0 ac 0
 + v(xota2.rtp)={vcm} v(xota2.rtn)={vcm} v(xota2.rbp)={0.5*vcm} v(xota2.rbn)={0.5*vcm}
 
 * At the default reltol one mismatch sample stalled on vcm a few ns after a
-* clk edge, as the modulator bench does.
-.options reltol=5e-4
+* clk edge, as the modulator bench does. rshunt lets the initial operating
+* point converge with the merged extraction of the sampler, as in ota_ac.
+.options reltol=5e-4 rshunt=1e10
 
 .control
 let reached = 0

@@ -87,8 +87,10 @@ rprbn  prbn topn 50
 * of mismatch samples.
 * rshunt gives the nodes that touch only capacitors and gates a DC path, so
 * the initial operating point converges with the static reset flip-flops of
-* the clock generator (it failed at tt without it).
-.options reltol=5e-4 abstol=1e-10 rshunt=1e10
+* the clock generator (it failed at tt without it). With the merged
+* extraction mismatch sample 10 still failed at 1e10 and passes at 1e9,
+* where 1 nA/V moves the charge held on Cs1 by well under 1 uV.
+.options reltol=5e-4 abstol=1e-10 rshunt=1e9
 .tran 8n 55.9u
 
 .control

@@ -30,6 +30,10 @@ import spectrum  # noqa: E402
 
 CORNERS        = ("tt", "ss", "ff")
 NETLISTS       = ("schematic", "extracted")
+# signoff writes configured for the rows of a command bench with no corner,
+# and layout for a drawn block simulated from its extraction
+CONFIGURED     = "configured"
+LAYOUT         = "layout"
 MODEL_BENCHES  = ("model", "agreement")
 OTHER_TAGS     = {"logic": "RTL", "flow": "routed layout"}
 VALUES_HEADER  = ["row", "where", "value", "unit", "netlist"]
@@ -120,7 +124,9 @@ def read_values(path):
             raise DatasheetError(f"{path} line {number}: value '{text_value}' is not a number") from None
         if not row or not math.isfinite(value):
             raise DatasheetError(f"{path} line {number}: no row name or no finite value")
-        if netlist not in NETLISTS:
+        if netlist == LAYOUT:
+            netlist = "extracted"
+        if netlist not in NETLISTS + (CONFIGURED,):
             raise DatasheetError(f"{path} line {number}: unknown netlist '{netlist}'")
         try:
             split_point(where)

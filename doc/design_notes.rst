@@ -451,3 +451,15 @@ edge before, so the first free bit reaches dout 1.3 ns after that rising
 edge (tt), while every later bit changes after a falling edge. The
 controller registers dout on the rising edge and takes the preset there in
 simulation, with 1.3 ns of hold margin.
+
+5.6 Operating points with the merged extraction
+-----------------------------------------------
+
+The clean-clone CI with the merged extraction found no initial operating
+point for ota_stb at tt, for ota_noise at ss (inside the model bench) and
+for mismatch sample 10 of the switch bench ("Transient op failed", node
+vcm), all of which converged on Magic's own extraction. ota_stb and
+ota_noise now set rshunt = 1e10 as ota_ac does, and the switch bench 1e9,
+because 1e10 with a larger itl1 and itl6 failed 8 of the 10 samples. signoff
+sim then found every point: ota_stb and ota_noise at tt, ss and ff, and the
+switch at tt, ss and ff and at its 10 samples (-127.9 dB to -112.7 dB).

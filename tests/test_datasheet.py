@@ -47,6 +47,16 @@ def test_reads_rows_points_and_samples(tmp_path):
     assert values[0].sample is None
 
 
+def test_rows_of_a_command_bench_without_corners_are_read(tmp_path):
+    values = values_of(tmp_path, ["flow_violations,tt,0.0,,configured"])
+    assert values[0].netlist == "configured" and values[0].value == 0.0
+
+
+def test_rows_of_a_drawn_block_read_as_extracted(tmp_path):
+    values = values_of(tmp_path, ["thd_extracted,ss,-121.2,dB,layout"])
+    assert values[0].netlist == "extracted"
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(DatasheetError, match="missing"):
         datasheet.read_values(tmp_path / "values.csv")
@@ -58,7 +68,7 @@ def test_missing_file_fails(tmp_path):
     HEADER + "thd,tt,-124.3,dB\n",
     HEADER + "thd,tt,low,dB,extracted\n",
     HEADER + "thd,tt,nan,dB,extracted\n",
-    HEADER + "thd,tt,-124.3,dB,layout\n",
+    HEADER + "thd,tt,-124.3,dB,drawing\n",
     HEADER + "thd,,-124.3,dB,extracted\n",
     HEADER + "thd,tt sample,-124.3,dB,extracted\n",
     HEADER + "thd,tt,-124.3,dB,extracted\nthd,ss,-123.2,dB\n",

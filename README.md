@@ -90,32 +90,46 @@ signoff/levelgate_sampler.toml with zero DRC errors, an LVS match and
 clock generator was merged, which gave thd_extracted -120.4 dB, -121.2 dB and
 -120.3 dB at tt, ss and ff).
 
-The rows below come from the `.ci/run` of a clean clone (build/signoff/levelgate),
-except for the switch, resonator and ota_ac benches. Their initial operating
-point failed there at some corners and samples before the benches got
-rshunt, and their figures are from `signoff sim signoff/levelgate.toml BENCH
---corner tt,ss,ff` after that change. The
-model rows (SNDR, agreement) and the logic rows are not built yet and stand
-in signoff/pending.
+The rows below come from the `.ci/run` of a clean clone of commit 1db36bd
+(build/signoff/levelgate, 81 minutes on 8 cores). That run ended SIGNOFF FAIL
+because three runs found no initial operating point: ota_stb at tt, ota_noise
+at ss inside the model bench, and mismatch sample 10 of the switch bench.
+After rshunt was set in those benches (design note 5.6), `signoff sim` of
+ota_stb and ota_noise at tt, ss and ff and of the switch at tt, ss, ff and its
+10 samples found every point; those figures are marked (sim). The whole of CI
+has not been run again since. The full table with every row and its tag is
+doc/datasheet.md.
 
 | Row | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
-| Sampled THD | <= -76 dB | -124.3 dB | -123.2 dB | -112.9 dB | extracted sampler |
-| Sampled THD, 10 mismatch samples at tt | <= -76 dB | -123.4 dB to -114.8 dB | | | extracted sampler |
+| Sampled THD | <= -76 dB | -123.6 dB | -123.6 dB | -112.6 dB | extracted sampler |
+| Sampled THD, 10 mismatch samples at tt (sim) | <= -76 dB | -127.9 dB to -112.7 dB | | | extracted sampler |
 | OTA DC gain, worst configuration | >= 50 dB | 54.6 dB | 54.2 dB | 52.5 dB | schematic OTA, extracted sampler |
-| OTA phase margin, worst configuration | >= 60 deg | 73.0 deg | 67.9 deg | 73.1 deg | schematic OTA, extracted sampler |
-| CMFB loop phase margin, worst configuration | >= 45 deg | 65.4 deg | 66.5 deg | 65.0 deg | schematic OTA, extracted sampler |
+| OTA phase margin, worst configuration (sim) | >= 60 deg | 73.0 deg | 68.0 deg | 73.1 deg | schematic OTA, extracted sampler |
+| CMFB loop phase margin, worst configuration (sim) | >= 45 deg | 65.5 deg | 66.5 deg | 65.0 deg | schematic OTA, extracted sampler |
 | Output common mode 5 us after enable | <= 20 mV | 3.4 mV | 1.5 mV | 3.0 mV | schematic |
 | Bias start-up to 2 % | <= 2 us | 0.12 us | 0.16 us | 0.14 us | schematic |
-| Bitstream mean error, dc = -0.5, 0, +0.5 | <= 0.02 | 0.0078, 0, 0.0078 | 0.0078, 0.0078, 0 | 0.0078, 0, 0 | extracted sampler |
+| Bitstream mean error, dc = -0.5, 0, +0.5 | <= 0.02 | 0.0156, 0, 0 | 0.0156, 0.0078, 0 | 0.0078, 0, 0 | extracted sampler |
 | Analog power | <= 0.8 mW | 0.367 mW | | | extracted sampler |
-| Resonator gain g (project row) | 1.43e-3 to 1.93e-3 | 1.678e-3 | 1.664e-3 | 1.690e-3 | extracted sampler |
-| Reset release, dc = 0, rst 0.3 ns after clk rises and 150 ns after it falls (project row) | <= 0.02 | 0, 0 | | | extracted sampler |
-| p1d delay, -40 C and 85 C, 1.08 V and 1.32 V (project row) | 2 ns to 4 ns | 2.62 to 3.05 ns | 2.86 to 3.63 ns | 2.31 to 2.60 ns | schematic |
-| Non-overlap, same points (project row) | 1.5 ns to 12 ns, 3 ns to 8 ns at tt | 4.48 to 5.12 ns | 5.42 to 6.83 ns | 3.61 to 4.01 ns | schematic |
-| Shortest phase, same points (project row) | >= 185 ns | 191.5 ns | 189.2 ns | 193.2 ns | schematic |
+| SNDR at -6 dBFS, worst of five tones (ss: sim) | >= 70 dB | 71.8 dB | see doc/datasheet.md | 71.2 dB | model |
+| Model against transistor means | <= 0.015 | 0.0078 | 0.0078 | 0.0078 | model, extracted sampler |
+| Controller self-checking testbench | 0 failures | 0 | | | RTL |
+| Controller outputs unknown after reset | 0 | 0 | | | RTL |
+| Controller setup slack, slow and fast, 5 % derate | >= 0 ns | 199.15 ns, 199.66 ns | | | routed layout |
+| Controller hold slack, slow and fast, 5 % derate | >= 0 ns | 0.273 ns, 0.115 ns | | | routed layout |
+| Controller routing and antenna violations | 0 | 0 | | | routed layout |
+| Resonator gain g (project row) | 1.43e-3 to 1.93e-3 | 1.679e-3 | 1.665e-3 | 1.691e-3 | extracted sampler |
+| Controller in the loop: en, rst, dvalid edges and register reads (project rows) | 3, 16, 2 and 0 | 3, 16, 2, 0 | | | schematic, controller in d_cosim |
+| p1d delay, -40 C and 85 C, 1.08 V and 1.32 V (project row) | 2 ns to 4 ns | 2.62 to 3.05 ns | 2.86 to 3.60 ns | 2.33 to 2.60 ns | schematic |
+| Non-overlap, same points (project row) | 1.5 ns to 12 ns, 3 ns to 8 ns at tt | 4.48 to 5.12 ns | 5.42 to 6.74 ns | 3.61 to 4.01 ns | schematic |
+| Shortest phase, same points (project row) | >= 185 ns | 191.5 ns | 189.3 ns | 193.2 ns | schematic |
 | Reset release cycles, rst 0.3 ns, 5 ns, 550 ns after clk rises (project rows) | exactly 1 | 1 | 1 | 1 | schematic |
-| ib_smp compliance margin (project row) | >= 0.1 V | 0.320 V | 0.178 V | 0.447 V | schematic |
+| ib_smp compliance margin (project row) | >= 0.1 V | 0.225 V | 0.178 V | 0.267 V | schematic |
+
+The planted faults were all caught in that run: fault_model_circuit (Cg
+sampled across x2, doubled g) by resonator_g, fault_logic (reset count one
+short) by logic_bench, fault_layout by LVS and fault_switch by
+thd_extracted.
 
 Other block figures, printed by the same runs, are listed below. They have no
 rows of their own. Noise figures are estimates from .noise.

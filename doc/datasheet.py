@@ -709,10 +709,10 @@ def write_document(context, path):
             "thd_mismatch row at each fixed-seed mismatch sample at tt.", ""]
     corners, samples = context["thd"]
     out += table(["Point", "THD (dB)", "Tag", "Run"],
-                 [(name, f"{value:.1f}", context["thd_tag"], context["run_label"])
+                 [(name, f"{value:.1f}", context["thd_tag"], context["thd_label"])
                   for name, value in corners + samples])
     out += ["", "![Figure 4: sampled THD per corner and per mismatch sample](levelgate_thd.png)", "",
-            f"Figure 4: sampled THD ({context['thd_tag']}, {context['run_label']}).", "",
+            f"Figure 4: sampled THD ({context['thd_tag']}, {context['thd_label']}).", "",
             "## 7 Layout and area", "",
             "The sampler is drawn in Magic from the kit's generators and the controller goes "
             "through the stock OpenROAD flow. Their areas are listed below.", ""]
@@ -792,9 +792,15 @@ def build(arguments):
     for port, _ in controller_ports:
         if port not in CONTROLLER_PORTS:
             raise DatasheetError(f"port {port} of levelgate_ctrl has no description here")
+    thd_values, thd_label = values, run_label
     thd_netlists = sorted({tag for result in results if result.spec.name in ("thd", "thd_mismatch")
                            for tag in result.tag.split(" and ") if tag})
-    thd_points(values)
+    if arguments.thd_run:
+        thd_values = read_values(Path(arguments.thd_run) / "spec" / "values.csv")
+        thd_label = arguments.thd_run_label or f"signoff sim in {arguments.thd_run}"
+        thd_netlists = sorted({circuit_tag(arguments.thd_run, "switch", value)
+                               for value in thd_values if value.row in ("thd", "thd_mismatch")})
+    thd_points(thd_values)
     spectrum_corner = worst_model_corner(values)
 
     # figures
@@ -809,7 +815,7 @@ def build(arguments):
     plot_sndr(curves, "model, model bench parameters at tt, ss and ff", out / "levelgate_sndr.png")
     plot_ron(ron, f"schematic and extracted, switch_ron bench runs in {arguments.ron}",
              out / "levelgate_ron.png")
-    thd = plot_thd(values, f"{' and '.join(thd_netlists)}, {run_label}", out / "levelgate_thd.png")
+    thd = plot_thd(thd_values, f"{' and '.join(thd_netlists)}, {thd_label}", out / "levelgate_thd.png")
 
     context = {
         "results": results, "sampler_results": sampler_results, "unknown_rows": unknown,
@@ -817,6 +823,7 @@ def build(arguments):
         "params": params, "params_labels": param_labels, "spectrum_corner": spectrum_corner,
         "spectrum_tone": tone, "spectrum_sndr": worst, "sndr_curves": curves,
         "ron": ron, "ron_labels": ron_labels, "thd": thd, "thd_tag": " and ".join(thd_netlists),
+        "thd_label": thd_label,
         "sampler_area": sampler, "controller_area": controller, "pending": pending,
         "macro_ports": macro_ports, "controller_ports": controller_ports,
         "sources": [
@@ -842,6 +849,9 @@ def main(argv=None):
     parser.add_argument("--sampler-run", default="build/signoff/levelgate_sampler")
     parser.add_argument("--sampler-run-label", default="signoff run of signoff/levelgate_sampler.toml")
     parser.add_argument("--params", action="append", metavar="CORNER=FILE")
+    parser.add_argument("--thd-run", default=None,
+                        help="a run folder whose thd and thd_mismatch rows are plotted instead")
+    parser.add_argument("--thd-run-label", default=None)
     parser.add_argument("--ron", default="build/datasheet")
     parser.add_argument("--flow", default=None, help="default: the flow bench's folder of --run")
     parser.add_argument("--out", default=str(ROOT / "doc"))

@@ -470,7 +470,8 @@ def thd_points(values):
     """(name, value) of the thd row per corner and the thd_mismatch row per sample."""
     corners = [(value.corner, value.value) for value in values if value.row == "thd"]
     samples = sorted((value.sample, value.value) for value in values
-                     if value.row == "thd_mismatch" and value.sample is not None)
+                     if value.row == "thd_mismatch" and value.sample is not None
+                     and value.corner == "tt")
     if not corners:
         raise DatasheetError("values.csv holds no thd row")
     if not samples:

@@ -191,6 +191,15 @@ def test_thd_points_order_samples_by_number(tmp_path):
     assert samples == [("s2", -123.4), ("s10", -114.8)]
 
 
+def test_thd_points_keep_the_typical_samples(tmp_path):
+    values = values_of(tmp_path, [
+        "thd,tt,-124.3,dB,extracted",
+        "thd_mismatch,tt sample 1,-120.0,dB,extracted",
+        "thd_mismatch,ss sample 1,-90.0,dB,extracted",
+    ])
+    assert datasheet.thd_points(values)[1] == [("s1", -120.0)]
+
+
 def test_thd_points_need_samples(tmp_path):
     with pytest.raises(DatasheetError, match="thd_mismatch"):
         datasheet.thd_points(values_of(tmp_path, ["thd,tt,-124.3,dB,extracted"]))

@@ -802,7 +802,7 @@ def build(arguments):
         thd_netlists = sorted({circuit_tag(arguments.thd_run, "switch", value)
                                for value in thd_values if value.row in ("thd", "thd_mismatch")})
     thd_points(thd_values)
-    spectrum_corner = worst_model_corner(values)
+    spectrum_corner = arguments.spectrum_corner or worst_model_corner(values)
 
     # figures
     out.mkdir(parents=True, exist_ok=True)
@@ -850,6 +850,8 @@ def main(argv=None):
     parser.add_argument("--sampler-run", default="build/signoff/levelgate_sampler")
     parser.add_argument("--sampler-run-label", default="signoff run of signoff/levelgate_sampler.toml")
     parser.add_argument("--params", action="append", metavar="CORNER=FILE")
+    parser.add_argument("--spectrum-corner", choices=CORNERS, default=None,
+                        help="the worst model corner, where values.csv holds no sndr row")
     parser.add_argument("--thd-run", default=None,
                         help="a run folder whose thd and thd_mismatch rows are plotted instead")
     parser.add_argument("--thd-run-label", default=None)

@@ -33,8 +33,8 @@ class TraceError(ValueError):
 # Trace
 # ---------------------------------------------------------------------------
 
-def read_trace(path):
-    """Columns of a wrdata file by name, time first."""
+def read_trace(path, columns=COLUMNS):
+    """The named columns of a wrdata file, time first."""
     try:
         with open(path, encoding="ascii") as handle:
             header = handle.readline().split()
@@ -44,7 +44,7 @@ def read_trace(path):
     except UnicodeDecodeError as error:
         raise TraceError(f"{path} is not a text trace") from error
 
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if not header or missing:
         raise TraceError(f"{path} lacks the columns {', '.join(missing) or 'all'}")
     try:
@@ -59,7 +59,7 @@ def read_trace(path):
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise TraceError(f"{path} has time running backwards")
-    return time, {name: data[:, header.index(name)] for name in COLUMNS}
+    return time, {name: data[:, header.index(name)] for name in columns}
 
 
 def crossings(time, wave, level, rising):

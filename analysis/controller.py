@@ -31,36 +31,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from bitstream import TraceError, crossings  # noqa: E402
+from bitstream import TraceError, crossings, read_trace  # noqa: E402
 
 COLUMNS = ("v(clk)", "v(en)", "v(rst)", "v(dout)", "v(dvalid)", "v(bit)")
 REQUEST_S = 10e-9
 LOW_FRACTION = 0.2
 HIGH_FRACTION = 0.8
-
-
-def read_trace(path):
-    """Columns of a wrdata file by name, time first."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise TraceError(f"cannot read {path}: {error.strerror}") from error
-    except UnicodeDecodeError as error:
-        raise TraceError(f"{path} is not a text trace") from error
-    missing = [name for name in COLUMNS if name not in header]
-    if not header or missing:
-        raise TraceError(f"{path} lacks the columns {', '.join(missing) or 'all'}")
-    try:
-        data = np.array([[float(x) for x in row] for row in rows])
-    except ValueError as error:
-        raise TraceError(f"{path} holds a line that is not numbers") from error
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
-        raise TraceError(f"{path} has rows of the wrong width or too few rows")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise TraceError(f"{path} holds values that are not finite or time running backwards")
-    return data[:, 0], {name: data[:, header.index(name)] for name in COLUMNS}
 
 
 def first(times, what):
@@ -112,7 +88,7 @@ def main(argv=None):
     try:
         if not math.isfinite(arguments.vdd) or arguments.vdd <= 0:
             raise TraceError("vdd must be a positive number")
-        time, columns = read_trace(arguments.trace)
+        time, columns = read_trace(arguments.trace, COLUMNS)
         values = figures(time, columns, arguments.vdd, arguments.cycles)
     except TraceError as error:
         print(f"controller.py: {error}", file=sys.stderr)

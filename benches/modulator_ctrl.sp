@@ -3,9 +3,8 @@ levelgate modulator with its controller in the loop
 * modulator_ctrl.sp    Modulator run by levelgate_ctrl through d_cosim
 * ---------------------------------------------------------------------------
 * The controller runs in Icarus through d_cosim. enable is requested at
-* 10 ns, en rises on the third clk edge (900 ns), rst falls on the 16th edge
-* after it (7300 ns) and reaches the modulator rst_delay later. The run ends
-* 32 cycles after the release. The XSPICE events raise the timepoints of the
+* 10 ns, en rises on the third clk edge (900 ns) and rst falls on the 16th
+* edge after it (7300 ns). The run ends 32 cycles after the release. The XSPICE events raise the timepoints of the
 * whole circuit by about 70 %, so the 256-cycle benches drive en and rst from
 * sources.
 
@@ -41,20 +40,15 @@ varst  arst_n 0     pwl(0 0 50n 0 51n {vdd})
 * ---------------------------------------------------------------------------
 * Controller
 * ---------------------------------------------------------------------------
-* Inputs and outputs are vectors, most significant bit first. The d_buffer
-* holds rst_delay of wiring between the controller's rst and the modulator,
-* so that the reset_phase row can move the release against clk.
-.param rst_delay = 20n
+* Inputs and outputs are vectors, most significant bit first.
 actl_in  [clk arst_n ens bit] [clk_d arst_n_d enable_d bit_d] ctl_in
-actl     [clk_d arst_n_d enable_d bit_d] [en_d rst_q dout_d dvalid_d ovl_d] ctl
-arst_dly rst_q rst_d ctl_delay
+actl     [clk_d arst_n_d enable_d bit_d] [en_d rst_d dout_d dvalid_d ovl_d] ctl
 actl_out [en_d rst_d dout_d dvalid_d ovl_d] [ens_c rsts dout dvalid ovl] ctl_out
 ren      ens_c  en    50
 rrst     rsts   rst   50
 
 .model ctl_in    adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 .model ctl       d_cosim simulation="ivlng" sim_args=["$ROOT/build/levelgate_ctrl_cosim.vvp"]
-.model ctl_delay d_buffer rise_delay=1p fall_delay={rst_delay}
 .model ctl_out   dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * ---------------------------------------------------------------------------
@@ -63,15 +57,11 @@ rrst     rsts   rst   50
 xdut   vdd 0 vinp vinn vrefp vrefn vcm clk en rst bit levelgate_modulator
 cbit   bit    0     20f
 
-* At the default reltol the transient stalls with a timestep of 1e-21 s a
-* few ns after a clk rising edge, once in some tens of cycles. reltol 1e-4
-* carries the whole run through at the cost of twice the timepoints.
-* rshunt alone did not remove the stall; it stays because every run at every
-* corner was made with it.
+* the settings of the modulator bench, for its stall at the p1 edges
 .option reltol=1e-4 rshunt=1e10
 
 .tran 2n 20.8u
-.save v(clk) v(en) v(rst) v(dout) v(dvalid) v(bit) i(vdd)
+.save v(clk) v(en) v(rst) v(dout) v(dvalid) v(bit)
 
 .control
 set wr_singlescale

@@ -105,7 +105,7 @@ def fit(env, which="all", workers=4):
     def figure(bench, name):
         return blocks.one(results[bench][0], name, bench)
 
-    cmim_scale = figure("capacitor", "cs1_pf") / 1.0
+    cmim_scale = figure("capacitor", "cs1_pf") * 1e-12 / CAPACITORS_F["cs1"]
     gains = results["ota_ac"][0].get("dc_gain_db", [])
     if not gains:
         raise FitError("ota_ac printed no dc_gain_db")
@@ -124,7 +124,7 @@ def fit(env, which="all", workers=4):
             "runs": f"block benches at corner {corner} ({', '.join(BENCHES[which])}), "
                     f"through the corner's header and netlist in {top}",
             "gain_db": "lowest dc_gain_db of ota_ac, both stages and held swings",
-            "capacitors_f": f"nominal values scaled by Cs1 at the corner, {cmim_scale:.4f} pF",
+            "capacitors_f": f"nominal values scaled by Cs1 at the corner over its nominal, {cmim_scale:.4f}",
         },
     }
     for number, stage in ((1, "stage1"), (2, "stage2")):

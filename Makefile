@@ -63,7 +63,7 @@ extracted: $(MERGED)
 # ---------------------------------------------------------------------------
 # Controller
 # ---------------------------------------------------------------------------
-# The d_cosim instance of the modulator bench runs this build in Icarus.
+# The d_cosim instance of the modulator_ctrl bench runs this build in Icarus.
 COSIM := build/levelgate_ctrl_cosim.vvp
 
 $(COSIM): rtl/levelgate_ctrl.sv rtl/levelgate_ctrl_cosim.sv
@@ -88,13 +88,15 @@ opamp: setup $(MERGED)
 	$(SIM) ota_noise --corner $(CORNER)
 	$(SIM) ota_settle --corner ss
 
-modulator: setup $(MERGED) $(COSIM)
-	$(SIM) modulator --corner $(CORNER) --at dc=-0.5,0,0.5 --at rst_delay=20n
+# One run a DC input, one simulation at a time each, three side by side
+modulator: setup $(MERGED)
+	$(SIM) modulator --corner $(CORNER) --at dc=-0.5,0,0.5 -j 3
 
-# The reset release at the two ends of the window that a register on clk and
-# a late release would hit, dc = 0 at tt, outside CI for its CPU time
-reset_phase: setup $(MERGED) $(COSIM)
-	$(SIM) modulator --corner tt --at dc=0 --at rst_delay=0.3n,350n -j 2
+# rst falling 0.3 ns after a clk rising edge and 150 ns after a falling edge,
+# in place of the controller's launch 1 ns after a falling edge, dc = 0 at
+# tt, outside CI for its CPU time
+reset_phase: setup $(MERGED)
+	$(SIM) modulator --corner tt --at dc=0 --at rst_delay=199.3n,549n -j 2
 
 bias comparator clockgen: setup $(MERGED)
 	$(SIM) $@ --corner $(CORNER)
@@ -112,7 +114,7 @@ crossings: setup $(MERGED) $(COSIM)
 	mkdir -p build/crossings
 	-signoff sim $(CROSSCONFIG) $(CROSSBENCH) --corner $(CROSSINGS) --samples 0 \
 	  -j 2 --out build/crossings/blocks > build/crossings/blocks.log 2>&1 & \
-	signoff sim $(CROSSCONFIG) modulator --corner $(CROSSINGS) --at dc=0 --at rst_delay=20n \
+	signoff sim $(CROSSCONFIG) modulator --corner $(CROSSINGS) --at dc=0 \
 	  -j 6 --out build/crossings/modulator > build/crossings/modulator.log 2>&1; \
 	wait
 	$(PYTHON) crossings/table.py --out doc/crossings.rst --corners $(CROSSINGS) \

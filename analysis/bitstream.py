@@ -8,10 +8,12 @@ Command line:
     bitstream.py TRACE --dc DC --vdd VDD [--cycles 256]
 
 TRACE is ngspice wrdata output with wr_singlescale and wr_vecnames set, and
-the columns time, v(clk), v(rst), v(dout), i(vdd). dout is read at every
-rising edge of clk after rst falls. A read between 0.2 vdd and 0.8 vdd is no
-bit, so the run gives no figure; so does a trace that is short, garbled or
-missing a column.
+the columns time, v(clk), v(rst), v(dout), i(vdd). The integrators leave
+reset at the first rising edge of clk after rst falls, and the bit that the
+DAC feeds back in that cycle (v0, the comparator's preset) is read at the
+next rising edge. The reads start there, one a rising edge. A read between
+0.2 vdd and 0.8 vdd is no bit, so the run gives no figure; so does a trace
+that is short, garbled or missing a column.
 """
 
 import argparse
@@ -79,33 +81,78 @@ def crossings(time, wave, level, rising):
 # ---------------------------------------------------------------------------
 
 def read_bits(time, columns, vdd, cycles):
-    """Bits (+1, -1) at the first cycles rising clk edges after rst falls."""
+    """Bits (+1, -1) read at the rising clk edges that carry v0 to v(cycles - 1).
+
+    The first rising edge after rst falls releases the integrators and reads
+    the preset of the last reset cycle, which no integration saw, so the
+    reads start one edge later.
+    """
     rst_falls = crossings(time, columns["v(rst)"], vdd / 2, rising=False)
     if len(rst_falls) == 0:
         raise TraceError("rst never falls")
     edges = crossings(time, columns["v(clk)"], vdd / 2, rising=True)
-    edges = edges[edges > rst_falls[-1]][:cycles]
+    edges = edges[edges > rst_falls[-1]][1:cycles + 1]
     if len(edges) < cycles:
-        raise TraceError(f"only {len(edges)} of {cycles} clock edges after rst falls")
+        raise TraceError(f"only {len(edges)} of {cycles} reads after the release")
 
     levels = np.interp(edges, time, columns["v(dout)"])
     undecided = (levels > LOW_FRACTION * vdd) & (levels < HIGH_FRACTION * vdd)
     if np.any(undecided):
         first = int(np.argmax(undecided))
         raise TraceError(f"{int(undecided.sum())} reads of dout are mid-rail, the first "
-                         f"{levels[first]:.3f} V at cycle {first}")
+                         f"{levels[first]:.3f} V at read {first}")
     return np.where(levels >= HIGH_FRACTION * vdd, 1, -1), edges
 
 
+def dout_margin_ns(time, columns, vdd, edges):
+    """Least time from a dout edge to a clk rising edge, from the release to the last read.
+
+    The window opens one period before the first read, at the edge that
+    releases the integrators.
+    """
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    start, stop = edges[0] - period, edges[-1]
+    dout = columns["v(dout)"]
+    changes = np.concatenate([crossings(time, dout, vdd / 2, rising=True),
+                              crossings(time, dout, vdd / 2, rising=False)])
+    changes = changes[(changes > start) & (changes <= stop)]
+    if len(changes) == 0:
+        raise TraceError("dout never changes after the release")
+    clock = crossings(time, columns["v(clk)"], vdd / 2, rising=True)
+    clock = clock[(clock >= start - period) & (clock <= stop + period)]
+    distance = np.abs(changes[:, None] - clock[None, :]).min(axis=1)
+    return float(distance.min() * 1e9)
+
+
 def supply_power_mw(time, columns, vdd, start, stop):
-    """vdd times the mean current drawn from the vdd source over [start, stop]."""
+    """vdd times the mean current drawn from the vdd source over [start, stop].
+
+    The current is integrated over the simulator's own timepoints, so that
+    the short spikes at the clock edges count in full.
+    """
     if not time[0] <= start < stop <= time[-1]:
         raise TraceError("the power window lies outside the trace")
-    grid = np.linspace(start, stop, 20001)
     # ngspice counts a source's current positive into its plus node
-    current = -np.interp(grid, time, columns["i(vdd)"])
-    mean_current = 0.5 * (current[:-1] + current[1:]).mean()
-    return vdd * mean_current * 1e3
+    current = -columns["i(vdd)"]
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, current)
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
+    return vdd * charge / (stop - start) * 1e3
+
+
+def bitstream_figures(path, dc, vdd, cycles):
+    """(bits, mean, mean error, power in mW, dout margin in ns) of one trace."""
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise TraceError("vdd must be positive")
+    time, columns = read_trace(path)
+    bits, edges = read_bits(time, columns, vdd, cycles)
+    # the reads cover the cycles from the release to the last read
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    power = supply_power_mw(time, columns, vdd, edges[0] - period, edges[-1])
+    margin = dout_margin_ns(time, columns, vdd, edges)
+    mean = float(bits.mean())
+    return bits, mean, abs(mean - dc), power, margin
 
 
 def main(argv=None):
@@ -117,21 +164,16 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        if not math.isfinite(arguments.vdd) or arguments.vdd <= 0:
-            raise TraceError("vdd must be positive")
-        time, columns = read_trace(arguments.trace)
-        bits, edges = read_bits(time, columns, arguments.vdd, arguments.cycles)
-        # the bit read at an edge was decided in the period before it
-        period = (edges[-1] - edges[0]) / (len(edges) - 1)
-        power = supply_power_mw(time, columns, arguments.vdd, edges[0] - period, edges[-1])
+        _, mean, mean_error, power, margin = bitstream_figures(
+            arguments.trace, arguments.dc, arguments.vdd, arguments.cycles)
     except TraceError as error:
         print(f"bitstream.py: {error}", file=sys.stderr)
         return 2
 
-    mean = bits.mean()
     print(f"bitstream_mean = {mean:.6f}")
-    print(f"mean_error = {abs(mean - arguments.dc):.6f}")
+    print(f"mean_error = {mean_error:.6f}")
     print(f"power_mw = {power:.4f}")
+    print(f"dout_margin_ns = {margin:.2f}")
     return 0
 
 

@@ -34,7 +34,9 @@ NETLISTS       = ("schematic", "extracted")
 # and layout for a drawn block simulated from its extraction
 CONFIGURED     = "configured"
 LAYOUT         = "layout"
-MODEL_BENCHES  = ("model", "agreement")
+MODEL_BENCHES  = ("model",)
+# the modulator bench also prints the model's difference from its own run
+MODEL_FIGURES  = ("modulator.mean_difference",)
 OTHER_TAGS     = {"logic": "RTL", "flow": "routed layout"}
 VALUES_HEADER  = ["row", "where", "value", "unit", "netlist"]
 RON_LEVELS     = 9
@@ -228,7 +230,7 @@ def circuit_tag(run, bench, value):
 
 def value_tag(spec, value, run=None):
     """Tag of one value: model, schematic or extracted, and RTL or layout for the logic."""
-    if spec.bench in MODEL_BENCHES:
+    if spec.bench in MODEL_BENCHES or spec.figure in MODEL_FIGURES:
         return "model"
     if spec.bench in OTHER_TAGS:
         return OTHER_TAGS[spec.bench]

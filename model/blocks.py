@@ -17,7 +17,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -97,11 +96,9 @@ def run_deck(name, text, folder):
     return figures, folder
 
 
-def run_benches(requests, workers):
-    """Runs (name, text, folder) requests, a few at a time, in request order."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_deck, *request) for request in requests]
-        return [future.result() for future in futures]
+def run_benches(requests):
+    """Runs (name, text, folder) requests one after another, in request order."""
+    return [run_deck(*request) for request in requests]
 
 
 def one(figures, name, bench):
@@ -113,5 +110,5 @@ def one(figures, name, bench):
 
 
 if __name__ == "__main__":
-    print("blocks.py is imported by model/fit.py and model/agreement.py", file=sys.stderr)
+    print("blocks.py is imported by model/fit.py and model/modulator.py", file=sys.stderr)
     sys.exit(2)

@@ -5,12 +5,13 @@
 """Fits the model's parameters to the block benches of the corner at hand.
 
 Command line, inside a command bench of signoff:
-    fit.py OUT.json [--blocks all|dc] [--workers N]
+    fit.py OUT.json [--blocks all|dc]
 
 'all' runs every block that the model reads. 'dc' runs those that move a
 bitstream mean at a DC input (OTA gain and offsets, the resonator's g, the
-comparator offset), for the agreement bench. The parameter file names the
-run that gave each value.
+comparator offset), for the modulator bench. The decks run one at a time,
+because signoff gives a command bench one core. The parameter file names
+the run that gave each value.
 """
 
 import argparse
@@ -88,7 +89,7 @@ def switch_distortion(folder_switch, folder_static):
             "hd3_db": [low[1], high[1]]}
 
 
-def fit(env, which="all", workers=4):
+def fit(env, which="all"):
     """Parameter dictionary of the corner, from the benches that which names."""
     top = os.path.join(env["SIGNOFF_DIR"], "fit")
     requests = []
@@ -100,7 +101,7 @@ def fit(env, which="all", workers=4):
         else:
             text = blocks.deck_text(bench, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
         requests.append((bench, text, folder))
-    results = dict(zip(BENCHES[which], blocks.run_benches(requests, workers)))
+    results = dict(zip(BENCHES[which], blocks.run_benches(requests)))
 
     def figure(bench, name):
         return blocks.one(results[bench][0], name, bench)
@@ -156,10 +157,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("out")
     parser.add_argument("--blocks", choices=sorted(BENCHES), default="all")
-    parser.add_argument("--workers", type=int, default=4)
     arguments = parser.parse_args(argv)
     try:
-        params = fit(blocks.environment(), arguments.blocks, arguments.workers)
+        params = fit(blocks.environment(), arguments.blocks)
     except (blocks.BlockError, FitError, spectrum.RecordError, OSError) as error:
         print(f"fit.py: {error}", file=sys.stderr)
         return 1

@@ -11,9 +11,9 @@ Normalised to the reference (full scale is vrefp - vrefn differential):
     v[n]    = +1 if x2[n] + offset >= 0, else -1
 
 The integrators start at zero. The comparator's SR latch is preset to q = 1
-and released one clock after the integrators, so the first FORCED_READS reads
-are +1, the first integration uses v = +1 and the first free decision is
-taken on x2 = -a2.
+and released one clock after the integrators, so the first read v0 is +1,
+the first integration uses it and the first free decision is taken on
+x2 = -a2. Reads start at v0, as the transistor bench reads them.
 
 Effects, each switched on by name:
 
@@ -88,9 +88,8 @@ FS_HZ = 2.5e6
 BAND_HZ = 20e3
 BOLTZMANN = 1.380649e-23
 
-# read[0] is the preset latch, read[1] the decision used in the first
-# integration, which the preset also holds at +1
-FORCED_READS = 2
+# v0, the decision used in the first integration, is the preset
+FORCED_READS = 1
 
 SEED = 1
 EFFECTS = ("leakage", "settling", "kt_c", "ota_noise", "distortion", "offset")
@@ -354,10 +353,10 @@ def decide(x2, offset=0.0):
 
 def simulate(u, params=None, effects=(), g=None, tone_hz=0.0, seed=SEED,
              forced_reads=FORCED_READS):
-    """Reads (+1, -1) of the loop from reset, one per element of u.
+    """Reads (+1, -1) of the loop from reset, v0 first, one per element of u.
 
-    u is the input in full scales; cycle c integrates u[c], and the last
-    element is not integrated because its read is that cycle's decision.
+    u is the input in full scales; cycle c integrates u[c] with the read
+    v[c], which was decided on the state before it.
     g defaults to the parameters' g (G_NOMINAL without parameters).
     """
     effects = tuple(effects)
@@ -368,8 +367,7 @@ def simulate(u, params=None, effects=(), g=None, tone_hz=0.0, seed=SEED,
     if g is None:
         g = G_NOMINAL if params is None else params["g"]
     u = np.asarray(u, dtype=float)
-    reads_wanted = len(u)
-    cycles = max(reads_wanted - 1, 0)
+    cycles = len(u)
 
     # coefficients, with leakage
     pole1 = pole2 = 1.0
@@ -381,7 +379,7 @@ def simulate(u, params=None, effects=(), g=None, tone_hz=0.0, seed=SEED,
     b2, a2 = B2 * gain2, A2 * gain2
 
     # input: sampler distortion, then noise and offsets referred to it
-    source = u[:cycles]
+    source = u
     if "distortion" in effects:
         source = distort(source, *distortion_coefficients(params, tone_hz))
     stage1_input = np.zeros(cycles)
@@ -420,9 +418,9 @@ def simulate(u, params=None, effects=(), g=None, tone_hz=0.0, seed=SEED,
     dac_noise = dac2_noise.tolist()
     cg_noise = resonator_noise.tolist()
     x1 = x2 = 0.0
-    reads = [1.0]
+    reads = []
     for c in range(cycles):
-        v = 1.0 if c + 1 < forced_reads else decide(x2, comparator_offset)
+        v = 1.0 if c < forced_reads else decide(x2, comparator_offset)
         x1_next = pole1 * x1 + a1 * (u_list[c] - v) - g1 * (x2 + cg_noise[c])
         x2_next = pole2 * x2 + b2 * (x1 + x1_noise[c]) - a2 * (v + dac_noise[c])
         if settling:
@@ -430,7 +428,7 @@ def simulate(u, params=None, effects=(), g=None, tone_hz=0.0, seed=SEED,
             x2_next = x2 + settled_step(x2_next - x2, slew2, tau2, time2)
         x1, x2 = x1_next, x2_next
         reads.append(v)
-    return np.array(reads[:reads_wanted])
+    return np.array(reads)
 
 
 # ---------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 """Fits the model at the corner that signoff hands over and prints its SNDR.
 
 Command line, as the model bench of signoff:
-    sndr.py [--tones 1000,...] [--points 131072] [--workers 4]
+    sndr.py [--tones 1000,...] [--points 131072]
 
 sndr_db is the worst of the tones at -6 dBFS with every effect on. The
 same run prints the loop without the resonator, the in-band distortion of
@@ -33,13 +33,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--tones", default=",".join(f"{tone:g}" for tone in TONES_HZ))
     parser.add_argument("--points", type=int, default=POINTS)
-    parser.add_argument("--workers", type=int, default=4)
     arguments = parser.parse_args(argv)
     tones = [float(item) for item in arguments.tones.split(",")]
 
     try:
         env = blocks.environment()
-        params = fit.fit(env, "all", arguments.workers)
+        params = fit.fit(env, "all")
     except (blocks.BlockError, fit.FitError, fit.spectrum.RecordError, OSError) as error:
         print(f"sndr.py: {error}", file=sys.stderr)
         return 1

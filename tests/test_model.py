@@ -148,18 +148,26 @@ def test_tie_gives_plus_one():
     assert model.decide(-1e-3, offset=1e-3) == 1.0
 
 
-def test_first_reads_are_forced_and_first_decision_sees_minus_a2():
+def test_first_read_is_the_preset_and_first_decision_sees_minus_a2():
     reads = model.simulate(np.zeros(8))
-    assert model.FORCED_READS == 2
-    assert list(reads[:model.FORCED_READS]) == [1.0, 1.0]
-    # x2 = -a2 after one update from zero with v = +1
-    assert reads[model.FORCED_READS] == -1.0
+    assert model.FORCED_READS == 1
+    assert reads[0] == 1.0
+    # x2 = -a2 after one update from zero with v0 = +1
+    assert reads[1] == -1.0
     assert len(reads) == 8
 
 
-def test_forced_reads_hold_against_a_negative_input():
+def test_preset_read_holds_against_a_negative_input():
     reads = model.simulate(np.full(16, -0.9))
-    assert list(reads[:model.FORCED_READS]) == [1.0, 1.0]
+    assert reads[0] == 1.0
+    assert reads[1] == -1.0
+
+
+def test_reads_follow_the_loop_equations_from_v0():
+    # u = 0.3: x1 = a1 (u - 1) = -0.175 and x2 = -a2 after v0, then
+    # v1 = -1, x1 = -0.175 + a1 1.3 - g x2 > 0, x2 = -0.25 + b2 (-0.175) + a2 < 0
+    reads = model.simulate(np.full(4, 0.3), g=0.0)
+    assert list(reads[:3]) == [1.0, -1.0, -1.0]
 
 
 @pytest.mark.parametrize("dc", [-0.5, 0.0, 0.5])

@@ -21,6 +21,8 @@ module levelgate_ctrl (
 
     logic       enable_meta;
     logic       enable_sync;
+    logic       en_state;
+    logic       rst_state;
     logic [3:0] reset_count;
     logic       settled;
     logic [5:0] run_length;
@@ -32,32 +34,32 @@ module levelgate_ctrl (
     // ------------------------------------------------------------------------
     // Enable synchroniser
     // ------------------------------------------------------------------------
-    // Only enable_sync leaves the synchroniser. en is registered from it on
-    // the same edge as rst, so rst can rise as en falls.
+    // Only enable_sync leaves the synchroniser. en_state is registered from
+    // it on the same edge as rst_state, so rst can rise as en falls.
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) begin
             enable_meta <= 1'b0;
             enable_sync <= 1'b0;
-            en          <= 1'b0;
+            en_state    <= 1'b0;
         end else begin
             enable_meta <= enable;
             enable_sync <= enable_meta;
-            en          <= enable_sync;
+            en_state    <= enable_sync;
         end
     end
 
     // ------------------------------------------------------------------------
     // Reset sequencer
     // ------------------------------------------------------------------------
-    // The count starts on the edge after en rises, so rst falls on the 16th
-    // edge after the one that raises en.
+    // The count starts on the edge after en_state rises, so rst_state falls
+    // on the 16th edge after the one that raises en_state.
     always_comb begin
-        rst_next         = rst;
+        rst_next         = rst_state;
         reset_count_next = reset_count;
         if (!enable_sync) begin
             rst_next         = 1'b1;
             reset_count_next = '0;
-        end else if (en && rst) begin
+        end else if (en_state && rst_state) begin
             reset_count_next = reset_count + 4'd1;
             if (reset_count == 4'(RESET_CYCLES - 1))
                 rst_next = 1'b0;
@@ -66,11 +68,27 @@ module levelgate_ctrl (
 
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) begin
-            rst         <= 1'b0;
+            rst_state   <= 1'b0;
             reset_count <= '0;
         end else begin
-            rst         <= rst_next;
+            rst_state   <= rst_next;
             reset_count <= reset_count_next;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // en and rst launch
+    // ------------------------------------------------------------------------
+    // Both leave on the falling edge, half a period before the clk rising
+    // edge at which the clock generator samples them. A rising-edge launch
+    // races its reset flip-flops and can move dout next to a registering edge.
+    always_ff @(negedge clk or negedge arst_n) begin
+        if (!arst_n) begin
+            en  <= 1'b0;
+            rst <= 1'b0;
+        end else begin
+            en  <= en_state;
+            rst <= rst_state;
         end
     end
 
@@ -85,7 +103,7 @@ module levelgate_ctrl (
             settled <= 1'b0;
             dvalid  <= 1'b0;
         end else begin
-            settled <= !rst;
+            settled <= !rst_state;
             dvalid  <= settled;
         end
     end
@@ -94,7 +112,7 @@ module levelgate_ctrl (
     // Output register and overload flag
     // ------------------------------------------------------------------------
     // run_length counts the equal bits that dout holds after this edge and
-    // saturates at the limit. It is zero whenever rst is high.
+    // saturates at the limit. It is zero whenever rst_state is high.
     always_comb begin
         if (rst_next)
             run_length_next = '0;

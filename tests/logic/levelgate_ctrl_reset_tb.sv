@@ -53,6 +53,12 @@ module levelgate_ctrl_reset_tb;
         #1;
     endtask
 
+    // en and rst leave on the falling edge
+    task automatic falls(input int count);
+        repeat (count) @(negedge clk);
+        #1;
+    endtask
+
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
@@ -88,6 +94,8 @@ module levelgate_ctrl_reset_tb;
         count_unknown("at release, enable low");
         edges(1);
         count_unknown("one edge after release, enable low");
+        falls(1);
+        count_unknown("falling edge after release, enable low");
         edges(4);
         count_unknown("five edges after release, enable low");
 
@@ -121,10 +129,16 @@ module levelgate_ctrl_reset_tb;
         count_unknown("at release, enable high");
         edges(1);
         count_unknown("one edge after release, enable high");
+        falls(1);
+        count_unknown("falling edge after release, enable high");
         edges(2);
         count_unknown("three edges after release, enable high");
+        falls(1);
+        count_unknown("falling edge after en rises");
         edges(20);
         count_unknown("23 edges after release, enable high");
+        falls(1);
+        count_unknown("falling edge after rst falls");
 
         $display("%0d samples of 5 outputs", samples);
         $display("unknown_outputs = %0d", unknown);

@@ -2,20 +2,21 @@
 // levelgate_ctrl_tb.sv    Self-checking testbench around a modulator model
 // ---------------------------------------------------------------------------
 //
-// Enable to reset release, in clk rising edges after enable rises between
-// two edges. S1 is the first edge that sees enable high.
+// Enable to reset release, in clk edges after enable rises between two
+// rising edges. S1 is the first rising edge that sees enable high. en and rst
+// leave on the falling edge that follows the rising edge named in the table.
 //
-//   edge        enable_meta  enable_sync  en  rst  dvalid
-//   S1               1            0        0   1     0
-//   S2               1            1        0   1     0
-//   E0               1            1        1   1     0      en rises
-//   E1 .. E15        1            1        1   1     0
-//   E16              1            1        1   0     0      rst falls, 16 cycles after E0
-//   E17              1            1        1   0     0
-//   E18              1            1        1   0     1      dvalid rises
+//   rising edge  enable_meta  enable_sync  en_state  rst_state  dvalid  en  rst
+//   S1                1            0           0         1         0     0   1
+//   S2                1            1           0         1         0     0   1
+//   E0                1            1           1         1         0     1   1    en rises
+//   E1 .. E15         1            1           1         1         0     1   1
+//   E16               1            1           1         0         0     1   0    rst falls, 16 cycles after en
+//   E17               1            1           1         0         0     1   0
+//   E18               1            1           1         0         1     1   0    dvalid rises
 //
-// enable falling takes the same three edges. On the edge where en falls,
-// rst rises and dvalid and ovl fall.
+// enable falling takes the same three rising edges. On the third, dvalid and
+// ovl fall, and en falls and rst rises on the falling edge after it.
 
 `timescale 1ns / 1ps
 
@@ -110,26 +111,65 @@ module levelgate_ctrl_tb;
         #1;
     endtask
 
+    task automatic next_fall();
+        @(negedge clk);
+        #1;
+    endtask
+
     task automatic edges(input int count);
         repeat (count) next_edge();
     endtask
 
     // ------------------------------------------------------------------------
+    // Launch edges
+    // ------------------------------------------------------------------------
+    // en and rst may change only on a falling clk edge, and dout, dvalid and
+    // ovl only on a rising one, except while arst_n holds them low.
+    bit      monitoring = 1'b0;
+    realtime last_rise  = -1.0;
+    realtime last_fall  = -1.0;
+
+    always @(posedge clk) last_rise = $realtime;
+    always @(negedge clk) last_fall = $realtime;
+
+    always @(en or rst)
+        if (monitoring && arst_n === 1'b1)
+            expect_true($realtime == last_fall, "en and rst change on a falling clk edge");
+
+    always @(dout or dvalid or ovl)
+        if (monitoring && arst_n === 1'b1)
+            expect_true($realtime == last_rise, "dout, dvalid and ovl change on a rising clk edge");
+
+    // ------------------------------------------------------------------------
     // Running monitors
     // ------------------------------------------------------------------------
-    // After every edge, dout must hold the bit that bit_in carried into the
-    // edge, and ovl must follow the length of the run of equal dout bits
-    // counted by the testbench since rst was last high.
+    // After every rising edge, dout must hold the bit that bit_in carried into
+    // the edge. After every falling edge, ovl must follow the length of the
+    // run of equal dout bits counted by the testbench since the rst launched
+    // there was last high. The falling-edge checks wait for one rising edge
+    // after arst_n is released, because rst stays low until then.
     logic sampled_bit;
     logic previous_dout;
     int   run_count = 0;
-    bit   monitoring = 1'b0;
+    int   edges_since_release = 0;
 
     always @(posedge clk) sampled_bit = bit_in;
 
+    always @(posedge clk or negedge arst_n)
+        if (!arst_n)
+            edges_since_release <= 0;
+        else
+            edges_since_release <= edges_since_release + 1;
+
     always @(posedge clk) begin
         #1;
-        if (monitoring && arst_n) begin
+        if (monitoring && arst_n)
+            expect_true(dout === sampled_bit, "dout is the bit of the previous edge");
+    end
+
+    always @(negedge clk) begin
+        #1;
+        if (monitoring && arst_n && edges_since_release > 0) begin
             if (rst)
                 run_count = 0;
             else if (run_count == 0 || dout !== previous_dout)
@@ -138,7 +178,6 @@ module levelgate_ctrl_tb;
                 run_count++;
             previous_dout = dout;
 
-            expect_true(dout === sampled_bit, "dout is the bit of the previous edge");
             expect_true(ovl === (run_count >= RUN_LIMIT), "ovl follows the run of equal bits");
             if (rst)
                 expect_true(ovl === 1'b0 && dvalid === 1'b0, "ovl and dvalid low while rst is high");
@@ -150,8 +189,9 @@ module levelgate_ctrl_tb;
     // ------------------------------------------------------------------------
     // Sequence checks
     // ------------------------------------------------------------------------
-    // Raise enable a quarter period after an edge, then follow the edge table
-    // above. Ends one edge after dvalid rises.
+    // Raise enable a quarter period after a rising edge, then follow the edge
+    // table above, checking en and rst after each falling edge. Ends one
+    // rising edge after dvalid rises.
     task automatic start_up(input string label);
         @(posedge clk);
         #(PERIOD / 4);
@@ -159,18 +199,24 @@ module levelgate_ctrl_tb;
 
         for (int edge_index = 1; edge_index < SYNC_EDGES; edge_index++) begin
             next_edge();
+            next_fall();
             expect_true(en === 1'b0 && rst === 1'b1, {label, ": en low in the synchroniser"});
         end
         next_edge();
-        expect_true(en === 1'b1, {label, ": en rises on the third edge"});
+        expect_true(en === 1'b0, {label, ": en still low just after the third rising edge"});
+        next_fall();
+        expect_true(en === 1'b1, {label, ": en rises on the falling edge after the third"});
         expect_true(rst === 1'b1, {label, ": rst high as en rises"});
 
         for (int edge_index = 1; edge_index < RESET_HOLD; edge_index++) begin
             next_edge();
+            next_fall();
             expect_true(rst === 1'b1, {label, ": rst held"});
         end
         next_edge();
-        expect_true(rst === 1'b0, {label, ": rst falls 16 edges after en rises"});
+        expect_true(rst === 1'b1, {label, ": rst still high just after the 16th rising edge"});
+        next_fall();
+        expect_true(rst === 1'b0, {label, ": rst falls 16 cycles after en rises"});
         expect_true(dvalid === 1'b0, {label, ": dvalid low as rst falls"});
 
         for (int edge_index = 1; edge_index < VALID_LAG; edge_index++) begin
@@ -178,11 +224,11 @@ module levelgate_ctrl_tb;
             expect_true(dvalid === 1'b0, {label, ": dvalid low before its lag"});
         end
         next_edge();
-        expect_true(dvalid === 1'b1, {label, ": dvalid rises 2 edges after rst falls"});
+        expect_true(dvalid === 1'b1, {label, ": dvalid rises on the second rising edge after rst falls"});
     endtask
 
-    // Lower enable a quarter period after an edge. en, rst and dvalid change
-    // together on the third edge.
+    // Lower enable a quarter period after a rising edge. dvalid falls on the
+    // third rising edge, en and rst change together on the falling edge after.
     task automatic shut_down(input string label);
         @(posedge clk);
         #(PERIOD / 4);
@@ -190,13 +236,16 @@ module levelgate_ctrl_tb;
 
         for (int edge_index = 1; edge_index < SYNC_EDGES; edge_index++) begin
             next_edge();
+            next_fall();
             expect_true(en === 1'b1 && rst === 1'b0, {label, ": en and rst held in the synchroniser"});
         end
         next_edge();
-        expect_true(en === 1'b0, {label, ": en falls on the third edge"});
+        expect_true(dvalid === 1'b0, {label, ": dvalid falls on the third rising edge"});
+        expect_true(ovl === 1'b0, {label, ": ovl cleared on the third rising edge"});
+        expect_true(en === 1'b1 && rst === 1'b0, {label, ": en and rst held until the falling edge"});
+        next_fall();
+        expect_true(en === 1'b0, {label, ": en falls on the falling edge after the third"});
         expect_true(rst === 1'b1, {label, ": rst rises with en falling"});
-        expect_true(dvalid === 1'b0, {label, ": dvalid falls with en"});
-        expect_true(ovl === 1'b0, {label, ": ovl cleared as rst rises"});
     endtask
 
     // Mean of dout as +1 and -1 over the bits that follow dvalid
@@ -233,6 +282,7 @@ module levelgate_ctrl_tb;
         #(PERIOD * 2.3);
         arst_n = 1'b1;
         next_edge();
+        next_fall();
         expect_true(en === 1'b0 && rst === 1'b1, "rst high while enable is low after reset");
         monitoring = 1'b1;
         edges(3);
@@ -289,20 +339,27 @@ module levelgate_ctrl_tb;
         edges(3);
         expect_true({en, rst, dout, dvalid, ovl} === 5'b0, "outputs stay low while arst_n is low");
 
-        // release with enable still high: en on the third edge, rst 16 later
+        // release with enable still high: en after the third rising edge, rst
+        // 16 cycles later
         @(posedge clk);
         #(PERIOD / 4);
         arst_n = 1'b1;
         edges(SYNC_EDGES - 1);
+        next_fall();
         expect_true(en === 1'b0 && rst === 1'b1, "after reset: rst high, en low in the synchroniser");
         next_edge();
-        expect_true(en === 1'b1 && rst === 1'b1, "after reset: en rises on the third edge");
+        next_fall();
+        expect_true(en === 1'b1 && rst === 1'b1, "after reset: en rises after the third rising edge");
         edges(RESET_HOLD - 1);
+        next_fall();
         expect_true(rst === 1'b1, "after reset: rst held");
         next_edge();
-        expect_true(rst === 1'b0, "after reset: rst falls 16 edges after en rises");
-        edges(VALID_LAG);
-        expect_true(dvalid === 1'b1, "after reset: dvalid rises 2 edges after rst falls");
+        next_fall();
+        expect_true(rst === 1'b0, "after reset: rst falls 16 cycles after en rises");
+        next_edge();
+        expect_true(dvalid === 1'b0, "after reset: dvalid low one rising edge after rst falls");
+        next_edge();
+        expect_true(dvalid === 1'b1, "after reset: dvalid rises 2 rising edges after rst falls");
         edges(20);
         shut_down("last stop");
         edges(4);

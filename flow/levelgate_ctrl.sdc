@@ -12,7 +12,8 @@ create_clock -name clk -period $clk_period [get_ports clk]
 # Inputs and outputs
 # ---------------------------------------------------------------------------
 # The comparator latches when clk falls, so bit_in changes half a period
-# after the edge that samples it.
+# after the edge that samples it. en and rst leave on the falling edge, so
+# their output paths are half a period long.
 set_input_delay  [expr {$clk_period * 0.5}]  -clock clk [get_ports bit_in]
 set_output_delay [expr {$clk_period * 0.25}] -clock clk [get_ports {en rst dout dvalid ovl}]
 

@@ -9,14 +9,15 @@ Command line:
 
 TRACE is ngspice wrdata output with wr_singlescale and wr_vecnames set and
 the columns time, v(clk), v(en), v(rst), v(dout), v(dvalid), v(bit). en is
-requested at 10 ns. The figures count rising edges of clk:
+requested at 10 ns. en and rst leave on falling clk edges, dout and dvalid
+on rising ones, and each figure counts the edges of its own launch:
 
-    en_cycles            edges from the request up to en rising
-    rst_cycles           edges after en rises up to rst falling
-    dvalid_cycles        edges after rst falls up to dvalid rising
-    register_mismatches  reads where the registered dout differs from the
-                         modulator's bit of the edge before, over the
-                         cycles after rst falls
+    en_cycles            falling edges from the request up to en rising
+    rst_cycles           falling edges after en rises up to rst falling
+    dvalid_cycles        rising edges after rst falls up to dvalid rising
+    register_mismatches  reads of dout at the falling edge after each of the
+                         first cycles rising edges after rst falls, that
+                         differ from the modulator's bit at that rising edge
 
 A read between 0.2 vdd and 0.8 vdd, a missing edge or a garbled trace gives
 no figure.
@@ -57,7 +58,8 @@ def levels(time, wave, at, vdd, name):
 def figures(time, columns, vdd, cycles):
     """The controller's figures as a dictionary."""
     half = vdd / 2
-    edges = crossings(time, columns["v(clk)"], half, rising=True)
+    rises = crossings(time, columns["v(clk)"], half, rising=True)
+    falls = crossings(time, columns["v(clk)"], half, rising=False)
     en_rise = first(crossings(time, columns["v(en)"], half, rising=True), "en rising")
     rst_fall = first(crossings(time, columns["v(rst)"], half, rising=False), "rst falling")
     dvalid_rise = first(crossings(time, columns["v(dvalid)"], half, rising=True),
@@ -65,17 +67,19 @@ def figures(time, columns, vdd, cycles):
     if not REQUEST_S < en_rise < rst_fall < dvalid_rise:
         raise TraceError("en, rst and dvalid change in the wrong order")
 
-    def count(start, stop):
+    def count(edges, start, stop):
         return int(np.count_nonzero((edges > start) & (edges <= stop)))
 
-    after = edges[edges > rst_fall][:cycles + 1]
-    if len(after) < cycles + 1:
-        raise TraceError(f"only {len(after)} of {cycles + 1} clock edges after rst falls")
-    registered = levels(time, columns["v(dout)"], after[1:], vdd, "dout")
-    modulator = levels(time, columns["v(bit)"], after[:-1], vdd, "bit")
-    return {"en_cycles": count(REQUEST_S, en_rise),
-            "rst_cycles": count(en_rise, rst_fall),
-            "dvalid_cycles": count(rst_fall, dvalid_rise),
+    # dout is read half a period after the edge that registers it
+    registering = rises[rises > rst_fall][:cycles]
+    following = np.searchsorted(falls, registering, side="right")
+    if len(registering) < cycles or following[-1] >= len(falls):
+        raise TraceError(f"the trace ends before the {cycles} reads after rst falls")
+    registered = levels(time, columns["v(dout)"], falls[following], vdd, "dout")
+    modulator = levels(time, columns["v(bit)"], registering, vdd, "bit")
+    return {"en_cycles": count(falls, REQUEST_S, en_rise),
+            "rst_cycles": count(falls, en_rise, rst_fall),
+            "dvalid_cycles": count(rises, rst_fall, dvalid_rise),
             "register_mismatches": int(np.count_nonzero(registered != modulator))}
 
 
@@ -88,6 +92,8 @@ def main(argv=None):
     try:
         if not math.isfinite(arguments.vdd) or arguments.vdd <= 0:
             raise TraceError("vdd must be a positive number")
+        if arguments.cycles < 1:
+            raise TraceError("cycles must be at least 1")
         time, columns = read_trace(arguments.trace, COLUMNS)
         values = figures(time, columns, arguments.vdd, arguments.cycles)
     except TraceError as error:

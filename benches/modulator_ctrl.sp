@@ -3,14 +3,17 @@ levelgate modulator with its controller in the loop
 * modulator_ctrl.sp    Modulator run by levelgate_ctrl through d_cosim
 * ---------------------------------------------------------------------------
 * The controller runs in Icarus through d_cosim. enable is requested at
-* 10 ns, en rises on the third clk edge (900 ns) and rst falls on the 16th
-* edge after it (7300 ns). The run ends 32 cycles after the release. The XSPICE events raise the timepoints of the
-* whole circuit by about 70 %, so the 256-cycle benches drive en and rst from
-* sources.
+* 10 ns, and en leaves on the clk falling edge after the third rising edge
+* (1100 ns). rst falls 16 cycles later (7500 ns), also on a falling edge.
+* The run ends just after the falling edge that follows the 32nd rising edge
+* after the release (20300 ns), where the last register read is taken.
 
 .include circuits/levelgate_integrator1.spice
 .include circuits/levelgate_integrator2.spice
 .include circuits/levelgate_modulator.spice
+
+* +0.5 of full scale keeps dout moving
+.param dc = 0.5
 
 * ---------------------------------------------------------------------------
 * Supply, references and input
@@ -22,8 +25,7 @@ vrps   vrps  0     {vcm + 0.3}
 rrp    vrps  vrefp 50
 vrns   vrns  0     {vcm - 0.3}
 rrn    vrns  vrefn 50
-* dc is of full scale, 0.6 V differential; +0.5 keeps dout moving
-.param dc = 0.5
+* dc is of full scale, 0.6 V differential
 vinps  vinps 0     {vcm + 0.3 * dc}
 rinp   vinps vinp  50
 vinns  vinns 0     {vcm - 0.3 * dc}
@@ -32,10 +34,10 @@ rinn   vinns vinn  50
 * ---------------------------------------------------------------------------
 * Clock and enable request
 * ---------------------------------------------------------------------------
-vclks  clks   0     pulse(0 {vdd} 100n 1n 1n 199n 400n)
-rclk   clks   clk   50
-vens   ens    0     pulse(0 {vdd} 10n 1n 1n 1 2)
-varst  arst_n 0     pwl(0 0 50n 0 51n {vdd})
+vclks  clks  0     pulse(0 {vdd} 100n 1n 1n 199n 400n)
+rclk   clks  clk   50
+vens   ens   0     pulse(0 {vdd} 10n 1n 1n 1 2)
+varst  arst_n 0    pwl(0 0 50n 0 51n {vdd})
 
 * ---------------------------------------------------------------------------
 * Controller
@@ -60,12 +62,16 @@ cbit   bit    0     20f
 * the settings of the modulator bench, for its stall at the p1 edges
 .option reltol=1e-4 rshunt=1e10
 
-.tran 2n 20.8u
+.tran 2n 20.4u
 .save v(clk) v(en) v(rst) v(dout) v(dvalid) v(bit)
 
 .control
 set wr_singlescale
 set wr_vecnames
+* Any A device makes ngspice cut trtol from 7 to 1 for the whole circuit,
+* which took the modulator from 615 to 1,035 timepoints a cycle. xtrtol
+* keeps the default that the benches driven from sources run with.
+set xtrtol=7
 run
 rusage totiter tranpoints loadtime
 wrdata controller_trace.txt v(clk) v(en) v(rst) v(dout) v(dvalid) v(bit)

@@ -4,7 +4,9 @@ levelgate clock generator: phases, delays, reset release and supply current
 * ---------------------------------------------------------------------------
 
 * rst falls rst_delay ns after the clk rising edge at 1400.5 ns, both taken
-* at mid-supply. 550 ns puts it 150 ns after the following falling edge.
+* at mid-supply. The release cases are 0.3 ns (early in clk high), 350 ns
+* (150 ns after the falling edge) and 395 ns (5 ns before the next rising
+* edge). The timing rows run at 5 ns.
 .param rst_delay = 5
 
 * supplies
@@ -92,7 +94,9 @@ xwrsc   rstc 0     cap_cmim w=1.83u l=1.83u                 $ wire estimate, 5 f
 .control
 save v(vdd) v(clk) v(rst) i(vvdd) v(en) v(p1) v(p1_b) v(p1d) v(p1d_b) v(p2) v(p2_b) v(p2d)
 + v(p2d_b) v(rsti) v(rstc)
-tran 1n 3400n
+* The edges take their own steps, so the quiet half-periods need no cap
+* below 20 ns.
+tran 1n 3400n 0 20n
 rusage totiter tranpoints loadtime
 
 let mid  = 0.5*v(vdd)[0]
@@ -140,6 +144,10 @@ foreach count 1 2 3 4 5 6 7 8
   unlet tclk
 end
 
+* preset released only after p1 has risen in its cycle
+let tedge = edge_c
+meas tran tp1r when v(p1)=$&mid rise=1 td=$&tedge > /dev/null
+
 * both held high while rst is high, sampled 10 ns before it falls
 let tpre = trst - 10n
 meas tran rsih find v(rsti) at=$&tpre > /dev/null
@@ -166,6 +174,7 @@ let rsti_release_cycles = rsti_edges
 let rstc_release_cycles = rstc_edges
 let rsti_edge_delay_ns  = 1e9*(trsti - edge_i)
 let rstc_edge_delay_ns  = 1e9*(trstc - edge_c)
+let rstc_after_p1_ns    = 1e9*(trstc - tp1r)
 let reset_held_ok       = (rsih gt high) & (rsch gt high)
 let phase_max           = max(max(ap1, ap1d), max(ap2, ap2d))
 let bar_min             = min(min(bp1, bp1d), min(bp2, bp2d))
@@ -185,6 +194,7 @@ echo rsti_release_cycles = $&rsti_release_cycles
 echo rstc_release_cycles = $&rstc_release_cycles
 echo rsti_edge_delay_ns = $&rsti_edge_delay_ns
 echo rstc_edge_delay_ns = $&rstc_edge_delay_ns
+echo rstc_after_p1_ns = $&rstc_after_p1_ns
 echo reset_held_ok = $&reset_held_ok
 echo en_off_ok = $&en_off_ok
 echo idd_ua = $&idd_ua

@@ -37,6 +37,11 @@ xp1bn  p1_b   p1     vss    vss sg13_lv_nmos w=0.4u l=0.13u  $ 0.4u: 40 fF in un
 xp1bp  p1_b   p1     vdd    vdd sg13_lv_pmos w=1u l=0.13u    $ 1u: 40 fF in under 1 ns at ss
 
 * delayed-phase delay, slow fall only
+* rppd times this edge because rsil spreads too far for the 2 ns to 4 ns
+* window. With 10 kohm of rsil into 400 fF of cap_cmim p1d fell 1.73 ns to
+* 4.36 ns after p1 (ff at -40 C and 1.32 V, ss at 85 C and 1.08 V), into an
+* NMOS gate 2.08 ns to 4.10 ns, and with a detector skewed further toward
+* vdd 1.82 ns at ff with no figure at ss.
 xd1n   d1r    a1     vss    vss sg13_lv_nmos w=2u l=0.13u    $ 2u: small against the resistor
 xd1r   d1     d1r    vss    rppd w=0.5u l=73u                $ 38 kohm: with 100 fF, 2.6 ns to mid-supply
 xd1p   d1     a1     vdd    vdd sg13_lv_pmos w=2u l=0.13u    $ 2u: recharges d1 while p1 rises

@@ -12,27 +12,11 @@ levelgate modulator on transistors at a DC input
 .include circuits/levelgate_integrator2.spice
 .include circuits/levelgate_modulator.spice
 
-* ---------------------------------------------------------------------------
-* Supply, references and input
-* ---------------------------------------------------------------------------
-vdd    vdd   0     {vdd}
-vcms   vcms  0     {vcm}
-rcm    vcms  vcm   50
-vrps   vrps  0     {vcm + 0.3}
-rrp    vrps  vrefp 50
-vrns   vrns  0     {vcm - 0.3}
-rrn    vrns  vrefn 50
-* dc is of full scale, 0.6 V differential
-vinps  vinps 0     {vcm + 0.3 * dc}
-rinp   vinps vinp  50
-vinns  vinns 0     {vcm - 0.3 * dc}
-rinn   vinns vinn  50
+.include benches/modulator_sources.inc
 
 * ---------------------------------------------------------------------------
-* Clock and control
+* Enable and reset
 * ---------------------------------------------------------------------------
-vclks  clks  0     pulse(0 {vdd} 100n 1n 1n 199n 400n)
-rclk   clks  clk   50
 vens   ens   0     pulse(0 {vdd} 301n 1n 1n 1 2)
 ren    ens   en    50
 vrsts  rsts  0     pulse({vdd} 0 {6701n + rst_delay} 1n 1n 1 2)
@@ -44,7 +28,12 @@ rrst   rsts  rst   50
 xdut   vdd 0 vinp vinn vrefp vrefn vcm clk en rst dout levelgate_modulator
 cdout  dout  0     20f
 
-.option reltol=1e-4
+* The logic nodes swing a few fC, below the default charge tolerance of
+* 1e-14 C, so the step control did not see them: the step grew to over 1 ns
+* on the clock generator's ramps just before the p1 driver switched, Newton
+* failed on that step and the run stopped with a timestep too small. A
+* bitstream mean and a supply current need no tighter reltol.
+.option chgtol=1e-15
 .tran 2n 109.35u 0 20n
 .save v(clk) v(rst) v(dout) i(vdd)
 

@@ -15,27 +15,11 @@ levelgate modulator with its controller in the loop
 * +0.5 of full scale keeps dout moving
 .param dc = 0.5
 
-* ---------------------------------------------------------------------------
-* Supply, references and input
-* ---------------------------------------------------------------------------
-vdd    vdd   0     {vdd}
-vcms   vcms  0     {vcm}
-rcm    vcms  vcm   50
-vrps   vrps  0     {vcm + 0.3}
-rrp    vrps  vrefp 50
-vrns   vrns  0     {vcm - 0.3}
-rrn    vrns  vrefn 50
-* dc is of full scale, 0.6 V differential
-vinps  vinps 0     {vcm + 0.3 * dc}
-rinp   vinps vinp  50
-vinns  vinns 0     {vcm - 0.3 * dc}
-rinn   vinns vinn  50
+.include benches/modulator_sources.inc
 
 * ---------------------------------------------------------------------------
-* Clock and enable request
+* Enable request
 * ---------------------------------------------------------------------------
-vclks  clks  0     pulse(0 {vdd} 100n 1n 1n 199n 400n)
-rclk   clks  clk   50
 vens   ens   0     pulse(0 {vdd} 10n 1n 1n 1 2)
 varst  arst_n 0    pwl(0 0 50n 0 51n {vdd})
 
@@ -59,10 +43,10 @@ rrst     rsts   rst   50
 xdut   vdd 0 vinp vinn vrefp vrefn vcm clk en rst bit levelgate_modulator
 cbit   bit    0     20f
 
-* the settings of the modulator bench, for its stall at the p1 edges
-.option reltol=1e-4 rshunt=1e10
+* the charge tolerance of the modulator bench, for the logic nodes
+.option chgtol=1e-15
 
-.tran 2n 20.4u
+.tran 2n 20.4u 0 20n
 .save v(clk) v(en) v(rst) v(dout) v(dvalid) v(bit)
 
 .control

@@ -13,14 +13,14 @@ FAULT_PATCH = ROOT / "tests" / "faults" / "fault_logic.patch"
 COSIM_DECK = ROOT / "tests" / "cases" / "levelgate_ctrl_cosim.sp"
 
 # clk rises at 100 ns + k 400 ns in the d_cosim deck. en and rst leave on
-# the falling edge after their rising edge (2100 ns and 8500 ns), and the
-# deck's d_buffer delays the fall of rst by rst_delay = 20 ns. The bridges,
-# the 50 ohm and the 1 ns ramps add about 2 ns at the 0.6 V crossing.
+# the falling edge after their rising edge (2100 ns and 8500 ns). The
+# bridges, the 50 ohm and the 1 ns ramps add about 2 ns at the 0.6 V
+# crossing.
 BRIDGE_DELAY_NS = (1.0, 4.0)
 COSIM_EDGES_NS = {
     "dout_rise":   500.0,
     "en_rise":     2300.0,
-    "rst_fall":    8720.0,
+    "rst_fall":    8700.0,
     "dvalid_rise": 9300.0,
 }
 

@@ -180,10 +180,7 @@ vo1n   ho1n 0    {vcm}
 
 * At the default reltol one mismatch sample stalled on vcm a few ns after a
 * clk edge, as the modulator bench does.
-* rshunt gives the nodes that touch only capacitors and gates a DC path, so
-* the initial operating point converges with the static reset flip-flops of
-* the clock generator (it failed at tt without it).
-.options reltol=5e-4 rshunt=1e10
+.options reltol=5e-4
 
 .control
 let reached = 0
@@ -196,12 +193,6 @@ if reached < 3190n
   echo "the transient stopped early"
   quit 1
 end
-
-* With the sampler and the comparator in the deck the held operating point
-* at ss failed by gmin and source stepping alike and fell back to a
-* transient start, where the holds do not act. 1 Tohm on every node lets it
-* converge. It is set only now, because in the transient it stalls vcm.
-option rshunt=1e12
 
 let vdd_v = v(vdd)[0]
 set vdd_v = "$&vdd_v"

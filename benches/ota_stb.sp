@@ -189,9 +189,8 @@ vfo2   fo2  0    dc 0 ac 0
 + v(xota2.rtp)={vcm} v(xota2.rtn)={vcm} v(xota2.rbp)={0.5*vcm} v(xota2.rbn)={0.5*vcm}
 
 * At the default reltol one mismatch sample stalled on vcm a few ns after a
-* clk edge, as the modulator bench does. rshunt lets the initial operating
-* point converge with the merged extraction of the sampler, as in ota_ac.
-.options reltol=5e-4 rshunt=1e10
+* clk edge, as the modulator bench does.
+.options reltol=5e-4
 
 .control
 let reached = 0
@@ -205,12 +204,6 @@ if reached < 3190n
   echo "the transient stopped early"
   quit 1
 end
-
-* With the sampler and the comparator in the deck the held operating point
-* at ss failed by gmin and source stepping alike and fell back to a
-* transient start, where the holds do not act. 1 Tohm on every node lets it
-* converge. It is set only now, because in the transient it stalls vcm.
-option rshunt=1e12
 
 let vdd_v = v(vdd)[0]
 set vdd_v = "$&vdd_v"

@@ -61,10 +61,6 @@ xint2  vdd 0 x1p x1n vrefp vrefn vcm y2p y2n ib_ota2 en
 cy2p   y2p   0     20f
 cy2n   y2n   0     20f
 
-* rshunt gives the nodes that touch only capacitors and gates a DC path, so
-* the initial operating point converges with the static reset flip-flops of
-* the clock generator (it failed at tt without it).
-.options rshunt=1e10
 .tran 2n 17.2u
 .save v(x1p) v(x1n)
 

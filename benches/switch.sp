@@ -84,13 +84,11 @@ rprbn  prbn topn 50
 * At the default abstol of 1 pA the run stops with a timestep too small at
 * node vcm at some corners and mismatch samples, and 100 pA clears it. The
 * default reltol leaves about -90 dB of numerical noise on the held charge
-* of mismatch samples.
-* rshunt gives the nodes that touch only capacitors and gates a DC path, so
-* the initial operating point converges with the static reset flip-flops of
-* the clock generator (it failed at tt without it). With the merged
-* extraction mismatch sample 10 still failed at 1e10 and passes at 1e9,
-* where 1 nA/V moves the charge held on Cs1 by well under 1 uV.
-.options reltol=5e-4 abstol=1e-10 rshunt=1e9
+* of mismatch samples. A looser truncation error (trtol of 14 to 25, or
+* trap) moved the THD of mismatch sample 2 from -113 dB to between -80 dB
+* and -105 dB, and with the default reltol as well sample 1 stalled at node
+* vcm, so the tolerances stay until that stall is mended in the circuit.
+.options reltol=5e-4 abstol=1e-10
 .tran 8n 55.9u
 
 .control

@@ -129,9 +129,9 @@ rprbx  prbx plaind 50
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-* Tolerances and rshunt as in the switch bench, for the same operating point
-* and time-step reasons.
-.options reltol=5e-4 abstol=1e-10 rshunt=1e10
+* The RON drops are a few mV, so reltol stays at 5e-4. abstol is 100 pA
+* as in the switch bench, against the stall at node vcm.
+.options reltol=5e-4 abstol=1e-10
 .tran 8n 12.22u
 
 .control

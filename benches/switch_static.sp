@@ -106,11 +106,9 @@ xota1  vdd vss sump sumn x1p x1n vcm ib_ota1 en rsti p1 p1_b p2 p2_b
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-* reltol as in the switch bench, for the same floor on the held charge
-* rshunt gives the nodes that touch only capacitors and gates a DC path, so
-* the initial operating point converges with the static reset flip-flops of
-* the clock generator (it failed at tt without it).
-.options reltol=5e-4 abstol=1e-10 rshunt=1e10
+* The deviations are a few uV, so reltol stays at 5e-4. abstol is 100 pA
+* as in the switch bench, against the stall at node vcm.
+.options reltol=5e-4 abstol=1e-10
 .tran 8n 29.6u
 
 .control

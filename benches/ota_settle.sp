@@ -9,14 +9,14 @@ OTA settling of the worst packets of both stages at 12 ns non-overlap
 * The top plates of Cs1 jump from vin to vrefn as p2 starts, which kicks
 * each summing node by about 0.34 V. In the same p2 stage 2 takes its
 * largest packet, b2 x1 - a2 v = 0.093 V + 0.15 V = 0.243 V, from the
-* 0.185 V that Cs2 sampled. A second run holds that last p2 for 2 us and
-* gives the settled values.
+* 0.185 V that Cs2 sampled. That last p2 is held for 2 us, so the run gives
+* both the packet at the end of the shortest phase and the settled values.
 
 * The phases come from pulse sources, not from levelgate_clockgen, because
 * these packets are judged at the longest non-overlap the timing allows
 * (12 ns) and the shortest phase (185 ns).
 
-.param plast = 184n
+.param plast = 2000n
 
 * ---------------------------------------------------------------------------
 * Supplies, references, input
@@ -123,10 +123,10 @@ xcmp   vdd 0 x2p x2n p1 p1_b ibc rstc q q_b levelgate_comparator
 .control
 let reached = 0
 save v(x1p) v(x1n) v(x2p) v(x2n)
-tran 1n 2390n 0 1n
+tran 1n 4200n 0 1n
 rusage totiter tranpoints loadtime
-meas tran reached find time at=2389n > /dev/null
-if reached < 2380n
+meas tran reached find time at=4199n > /dev/null
+if reached < 4190n
   echo "the transient stopped early"
   quit 1
 end
@@ -140,33 +140,22 @@ echo "slew_v_per_us = $&slew_v_per_us"
 
 * meas rounds to six digits, too coarse for the residuals, so the values
 * are read from a copy of the run on a 1 ns grid, where index k is k ns.
+* Nothing has moved the circuit away from the shortest phase by 2385 ns,
+* where that phase would end, so its packets are read there.
 let od2 = v(x2p) - v(x2n)
 linearize od1 od2
-set short = $curplot
 let before1 = od1[1985]
 let after1 = od1[2385]
 let before2 = od2[1985]
 let after2 = od2[2385]
+let final1 = od1[4185]
+let final2 = od2[4185]
 let packet_v = after1 - before1
 let packet_stage2_v = after2 - before2
 echo "packet_v = $&packet_v"
 echo "packet_stage2_v = $&packet_stage2_v"
-
-alterparam plast = 2000n
-reset
-tran 1n 4200n 0 1n
-meas tran reached find time at=4199n > /dev/null
-if reached < 4190n
-  echo "the transient stopped early"
-  quit 1
-end
-let od1 = v(x1p) - v(x1n)
-let od2 = v(x2p) - v(x2n)
-linearize od1 od2
-let final1 = od1[4185]
-let final2 = od2[4185]
-let settle_error = abs({$short}.after1 - final1) / abs(final1 - {$short}.before1)
-let settle_error_stage2 = abs({$short}.after2 - final2) / abs(final2 - {$short}.before2)
+let settle_error = abs(after1 - final1) / abs(final1 - before1)
+let settle_error_stage2 = abs(after2 - final2) / abs(final2 - before2)
 echo "settle_error = $&settle_error"
 echo "settle_error_stage2 = $&settle_error_stage2"
 
@@ -174,8 +163,8 @@ echo "settle_error_stage2 = $&settle_error_stage2"
 * from 1e-2 to 1e-3 of the step: GBW = ln 10 / (2 pi beta dt). beta is the
 * capacitor ratio of the phase (Ci over Ci, Cs and Cg or Cdac2), so the
 * input capacitance of the OTA shows as a lower GBW.
-let error1 = abs(od1 - final1) / abs(final1 - {$short}.before1)
-let error2 = abs(od2 - final2) / abs(final2 - {$short}.before2)
+let error1 = abs(od1 - final1) / abs(final1 - before1)
+let error2 = abs(od2 - final2) / abs(final2 - before2)
 let t1a = -1
 let t1b = -1
 let t2a = -1

@@ -54,7 +54,9 @@ xsweep vdds 0 en vdds vdds vdds ib_sw levelgate_bias
 .control
 save v(en) v(half) v(xdut.su) i(vvdd) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) v(ib_smp) v(ib_ota1)
 + v(ib_cmp) v(sws)
-tran 2n 4.5u
+* The currents are averaged and the sweep is slow, so a 20 ns step cap
+* serves in place of the 2 ns that the tstep alone would set.
+tran 2n 4.5u 0 20n
 rusage totiter tranpoints loadtime
 
 let mid = v(half)[0]

@@ -121,7 +121,9 @@ xwqb  q_b  0    cap_cmim w=3.6u l=3.6u
 * tolerance does not resolve.
 option reltol=1e-4
 save v(vdd) v(cm) v(p1) v(q) v(q_b) v(inp) v(inn) v(srcp) v(srcn) i(vvddc)
-tran 1n 4700n
+* The decisions and kickback lie on the latch edges, where the step is far
+* below 1 ns anyway, so only the quiet stretches gain from the 5 ns cap.
+tran 1n 4700n 0 5n
 rusage totiter tranpoints loadtime
 
 let mid  = 0.5*v(vdd)[0]
@@ -206,7 +208,7 @@ repeat 8
   set middle = "$&middle"
   alterparam trial = $middle
   reset
-  tran 1n 960n
+  tran 1n 960n 0 5n
   let qhigh = 0.9*v(vdd)[0]
   let qlow  = 0.1*v(vdd)[0]
   meas tran qtrial find v(q) at=950n > /dev/null

@@ -186,7 +186,9 @@ vo1n   ho1n 0    {vcm}
 let reached = 0
 save v(vdd) v(vcm) v(s1p) v(s1n) v(s2p) v(s2n) v(x1p) v(x1n) v(x2p) v(x2n)
 + v(xota1.cmfb) v(xota2.cmfb) v(xbias.ng) v(xbias.pg) v(xsmp.vdbl) v(xsmp.fa) v(xsmp.fb)
-tran 2n 3200n 0 2n
+* The settled values are read at the quiet ends of the phases and only
+* set the holds, so a 10 ns step cap serves.
+tran 2n 3200n 0 10n
 rusage totiter tranpoints loadtime
 meas tran reached find time at=3199n > /dev/null
 if reached < 3190n

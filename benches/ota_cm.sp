@@ -95,7 +95,9 @@ xcmp   vdd 0 x2p x2n p1 p1_b ibc rstc q q_b levelgate_comparator
 .control
 let reached = 0
 save v(x1p) v(x1n) v(x2p) v(x2n) v(vcm)
-tran 2n 5400n 0 2n
+* The error is read at the quiet ends of two phases, so a 10 ns step cap
+* serves.
+tran 2n 5400n 0 10n
 rusage totiter tranpoints loadtime
 meas tran reached find time at=5399n > /dev/null
 if reached < 5390n

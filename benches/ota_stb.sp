@@ -197,7 +197,9 @@ let reached = 0
 save v(vdd) v(s1p) v(s1n) v(s2p) v(s2n) v(x1p) v(x1n) v(x2p) v(x2n)
 + v(xota1.cmfb) v(xota2.cmfb) v(xbias.ng) v(xbias.pg) v(xsmp.vdbl) v(xsmp.fa) v(xsmp.fb) v(g1p) v(g1n) v(g2p) v(g2n)
 + i(vz1p) i(vz1n) i(vz2p) i(vz2n) i(vfn1) i(vfn2) i(vfo1) i(vfo2)
-tran 2n 3200n 0 2n
+* The settled values are read at the quiet ends of the phases and only
+* set the holds, so a 10 ns step cap serves.
+tran 2n 3200n 0 10n
 rusage totiter tranpoints loadtime
 meas tran reached find time at=3199n > /dev/null
 if reached < 3190n

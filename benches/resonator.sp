@@ -61,7 +61,9 @@ xint2  vdd 0 x1p x1n vrefp vrefn vcm y2p y2n ib_ota2 en
 cy2p   y2p   0     20f
 cy2n   y2n   0     20f
 
-.tran 2n 17.2u
+* The x1 readings lie late in p1, where nothing moves, so the step is
+* capped at 10 ns instead of the 2 ns that the tstep alone would set.
+.tran 2n 17.2u 0 10n
 .save v(x1p) v(x1n)
 
 .control

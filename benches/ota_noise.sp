@@ -175,8 +175,9 @@ vhqrb  hqrb 0    0
 let reached = 0
 save v(vdd) v(s1p) v(s1n) v(s2p) v(s2n) v(x1p) v(x1n) v(x2p) v(x2n)
 + v(xota1.cmfb) v(xota2.cmfb) v(xbias.ng) v(xbias.pg) v(xsmp.vdbl) v(xsmp.fa) v(xsmp.fb)
-* A 10 ns step cap, as in ota_ac, stalled at node vrefp 201 ns into the
-* run at tt, so the cap stays at 2 ns.
+* With the 10 pS shunt the run stalled at tt with a timestep too small, at
+* node vrefp 201 ns in with a 10 ns cap and at node vcm 601 ns in with this
+* 2 ns cap, the stall that the modulator bench meets.
 tran 2n 3200n 0 2n
 rusage totiter tranpoints loadtime
 meas tran reached find time at=3199n > /dev/null

@@ -208,7 +208,7 @@ repeat 8
   set middle = "$&middle"
   alterparam trial = $middle
   reset
-  tran 1n 960n 0 5n
+  tran 1n 960n
   let qhigh = 0.9*v(vdd)[0]
   let qlow  = 0.1*v(vdd)[0]
   meas tran qtrial find v(q) at=950n > /dev/null

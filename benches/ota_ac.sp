@@ -180,28 +180,21 @@ vo1n   ho1n 0    {vcm}
 
 * At the default reltol one mismatch sample stalled on vcm a few ns after a
 * clk edge, as the modulator bench does.
-* rshunt gives the nodes that touch only capacitors and gates a DC path, so
-* the initial operating point converges with the static reset flip-flops of
-* the clock generator (it failed at tt without it).
-.options reltol=5e-4 rshunt=1e10
+.options reltol=5e-4
 
 .control
 let reached = 0
 save v(vdd) v(vcm) v(s1p) v(s1n) v(s2p) v(s2n) v(x1p) v(x1n) v(x2p) v(x2n)
 + v(xota1.cmfb) v(xota2.cmfb) v(xbias.ng) v(xbias.pg) v(xsmp.vdbl) v(xsmp.fa) v(xsmp.fb)
-tran 2n 3200n 0 2n
+* The settled values are read at the quiet ends of the phases and only
+* set the holds, so a 10 ns step cap serves.
+tran 2n 3200n 0 10n
 rusage totiter tranpoints loadtime
 meas tran reached find time at=3199n > /dev/null
 if reached < 3190n
   echo "the transient stopped early"
   quit 1
 end
-
-* With the sampler and the comparator in the deck the held operating point
-* at ss failed by gmin and source stepping alike and fell back to a
-* transient start, where the holds do not act. 1 Tohm on every node lets it
-* converge. It is set only now, because in the transient it stalls vcm.
-option rshunt=1e12
 
 let vdd_v = v(vdd)[0]
 set vdd_v = "$&vdd_v"

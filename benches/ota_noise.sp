@@ -168,14 +168,16 @@ vhqrb  hqrb 0    0
 + v(xota2.rtp)={vcm} v(xota2.rtn)={vcm} v(xota2.rbp)={0.5*vcm} v(xota2.rbn)={0.5*vcm}
 
 * At the default reltol one mismatch sample stalled on vcm a few ns after a
-* clk edge, as the modulator bench does. rshunt lets the initial operating
-* point converge with the merged extraction of the sampler, as in ota_ac.
-.options reltol=5e-4 rshunt=1e10
+* clk edge, as the modulator bench does.
+.options reltol=5e-4
 
 .control
 let reached = 0
 save v(vdd) v(s1p) v(s1n) v(s2p) v(s2n) v(x1p) v(x1n) v(x2p) v(x2n)
 + v(xota1.cmfb) v(xota2.cmfb) v(xbias.ng) v(xbias.pg) v(xsmp.vdbl) v(xsmp.fa) v(xsmp.fb)
+* With the 10 pS shunt the run stalled at tt with a timestep too small, at
+* node vrefp 201 ns in with a 10 ns cap and at node vcm 601 ns in with this
+* 2 ns cap, the stall that the modulator bench meets.
 tran 2n 3200n 0 2n
 rusage totiter tranpoints loadtime
 meas tran reached find time at=3199n > /dev/null
@@ -183,12 +185,6 @@ if reached < 3190n
   echo "the transient stopped early"
   quit 1
 end
-
-* With the sampler and the comparator in the deck the held operating point
-* at ss failed by gmin and source stepping alike and fell back to a
-* transient start, where the holds do not act. 1 Tohm on every node lets it
-* converge. It is set only now, because in the transient it stalls vcm.
-option rshunt=1e12
 
 let vdd_v = v(vdd)[0]
 set vdd_v = "$&vdd_v"

@@ -11,9 +11,10 @@ vcm   cm   0    {vcm}
 vhalf half 0    {vcm}
 vdbl  vdbl 0    {1.8*vdd}
 
-* rst falls 5 ns after the clk rising edge at 600.5 ns, so rstc falls at
-* 1400.5 ns and the decision at 1.6 us is the first free one. The offset
-* search moves rst to 105 ns and adds trial to the differential input.
+* rst falls 5 ns after the clk rising edge at 600.5 ns, so rsti falls after
+* the edge at 1000.5 ns, rstc once p1 has risen after the edge at 1400.5 ns,
+* and the decision at 1.6 us is the first free one. The offset search moves
+* rst to 105 ns and adds trial to the differential input.
 .param rst_fall = 605n
 .param trial    = 0
 
@@ -40,15 +41,16 @@ xbias vdd 0 en ib_ota1 ib_ota2 ib_cmp ib_smp levelgate_bias
 
 * Half of the differential input on each side, for the decisions at 0.8 us,
 * 1.2 us, ... 4.4 us. Each value is applied 100 ns into the p2 before its
-* decision. The two decisions under reset fight the preset.
-vdp   srcq cm   pwl(0 -0.5m 1300n -0.5m 1301n 0.5m 1700n 0.5m 1701n -0.5m
-+                 2100n -0.5m 2101n 0.5m 2500n 0.5m 2501n -0.5m 2900n -0.5m
-+                 2901n 155m 3300n 155m 3301n -0.5m 3700n -0.5m 3701n -155m
-+                 4100n -155m 4101n 0.5m)
-vdn   srcm cm   pwl(0 0.5m 1300n 0.5m 1301n -0.5m 1700n -0.5m 1701n 0.5m
+* decision. The decisions under reset see -1 mV against the preset, and the
+* first free one at 1.6 us must take q from the preset down.
+vdp   srcq cm   pwl(0 -0.5m 1300n -0.5m 1301n -0.5m 1700n -0.5m 1701n 0.5m
 +                 2100n 0.5m 2101n -0.5m 2500n -0.5m 2501n 0.5m 2900n 0.5m
 +                 2901n -155m 3300n -155m 3301n 0.5m 3700n 0.5m 3701n 155m
 +                 4100n 155m 4101n -0.5m)
+vdn   srcm cm   pwl(0 0.5m 1300n 0.5m 1301n 0.5m 1700n 0.5m 1701n -0.5m
++                 2100n -0.5m 2101n 0.5m 2500n 0.5m 2501n -0.5m 2900n -0.5m
++                 2901n 155m 3300n 155m 3301n -0.5m 3700n -0.5m 3701n -155m
++                 4100n -155m 4101n 0.5m)
 
 vtp   srcp srcq {trial/2}
 vtn   srcn srcm {-trial/2}
@@ -130,21 +132,23 @@ let mid  = 0.5*v(vdd)[0]
 let low  = 0.1*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
 
-* preset holds q high against a -1 mV input
+* preset holds q high against a -1 mV input, and still after its release,
+* which must not pass on the decision taken under reset at 1.2 us
 meas tran qpre  find v(q)   at=1350n > /dev/null
 meas tran qbpre find v(q_b) at=1350n > /dev/null
-let q_preset_ok = (qpre gt high) & (qbpre lt low)
+meas tran qrel  find v(q)   at=1550n > /dev/null
+let q_preset_ok = (qpre gt high) & (qbpre lt low) & (qrel gt high)
 
 * 1 mV decisions, each one a transition of q in the expected direction
 let found   = 0
 let resolve = 0
-foreach start 1950n 2750n 3550n
+foreach start 1550n 2350n 4350n
   meas tran tq trig v(p1) val=$&mid fall=1 td=$start targ v(q) val=$&mid fall=1 td=$start > /dev/null
   let found   = found + (tq gt 0)
   let resolve = max(resolve, tq)
   unlet tq
 end
-foreach start 1550n 2350n 4350n
+foreach start 1950n 2750n 3550n
   meas tran tq trig v(p1) val=$&mid fall=1 td=$start targ v(q) val=$&mid rise=1 td=$start > /dev/null
   let found   = found + (tq gt 0)
   let resolve = max(resolve, tq)
@@ -153,12 +157,12 @@ end
 
 * every decision after the release, q read 150 ns after p1 falls
 let right = 0
-foreach sample 2150n 2950n 3750n 4150n
+foreach sample 1750n 2550n 3350n 4550n
   meas tran qs find v(q) at=$sample > /dev/null
   let right = right + (qs lt low)
   unlet qs
 end
-foreach sample 1750n 2550n 3350n 4550n
+foreach sample 2150n 2950n 3750n 4150n
   meas tran qs find v(q) at=$sample > /dev/null
   let right = right + (qs gt high)
   unlet qs

@@ -332,15 +332,21 @@ drive the bottom of each series stack. At the default reltol of 1e-3 the
 simulator's own error is about 1 mV, so the comparator bench runs at
 reltol = 1e-4.
 
-4.6 Static reset flip-flops
----------------------------
+4.6 Reset latches
+-----------------
 
-The reset release now samples rst at clk rising in two static flip-flops in
-a row. The first version, clocked from clk_b and clk_i directly, lost its
-master value at the clk edge at ss, 85 C and 1.08 V, because during the skew
-between the two the slave's keeper fought the master through the slave's
-PMOS pass device. The flip-flops now run from a local clock pair driven by
-clk_i, with long weak keepers and stronger pass devices.
+The reset release samples rst in two flip-flops made of four set-reset
+latches with weak keepers, and rst sets all four, so no latch node is left
+to the simulator at the first instant. The first version of this kind had
+the window device of each master stacked between the data device and the
+latch node. When rsti_b rose, the master node shared its charge with the
+discharged stack node, the dip turned on the slave's PMOS, and at ss,
+-40 C and 1.32 V rstc fell at 2.004 us instead of about 2.2 us. Each master
+now has its window device on the latch node and its data device on vss.
+The masters are cleared while clk is low and p2 high, the integrator slave
+while g1 is low and the comparator slave while p1d is high, so rsti falls
+about 4 ns after the clk rising edge and rstc 0.3 ns to 1 ns after p1 rises
+one clock later (clockgen rows at every corner, temperature and supply).
 
 4.7 Delay spread
 ----------------
@@ -348,9 +354,15 @@ clk_i, with long weak keepers and stronger pass devices.
 A transistor delay spread about three times over the corners and crossings
 (p1d delay 1.6 ns to 5.1 ns), an rsil RC 2.5 times, because rsil has
 3100 ppm/K and is also slowest when hot, and a cap_cmim ramp still moved by
-its 10 % process spread. The non-overlap and delayed-phase ramps are now
-rppd (170 ppm/K, no supply dependence) against MOS gate capacitance, which
-keeps the p1d delay within 2.33 ns to 3.60 ns at every corner and crossing.
+its 10 % process spread. The non-overlap, whose window is wide, is now a
+0.5 um / 1 um PMOS ramp into 90 fF of cap_cmim. The delayed phases keep rppd
+(170 ppm/K, no supply dependence) against MOS gate capacitance, because
+three rsil delays missed the 2 ns to 4 ns window of p1d between ss at 85 C
+and 1.08 V and ff at -40 C and 1.32 V: 10 kohm into 380 fF of cap_cmim gave
+4.36 ns and 1.73 ns, 10 kohm into a 16 um / 2 um NMOS gate 4.10 ns and
+2.08 ns, and the same with a detector skewed further toward vdd 1.82 ns at
+ff and no figure at ss (a stall at 1.80 us). rsil alone spreads 1.98 times
+between those two points, so no rsil delay fits the window with margin.
 rppd is not among the passives that the specification names, which is
 listed (clockgen_rppd in signoff/pending).
 
@@ -359,9 +371,11 @@ listed (clockgen_rppd in signoff/pending).
 
 The comparator's offset search stopped with "timestep too small" about 7 ns
 after clk rises, at p1 rising, on nodes that changed from run to run (a1,
-clk_b, en, g1). PMOS gate capacitors on the non-overlap ramps made it
-frequent, so those ramps went back to cap_cmim. It is the event of note 1.4.
-Three of the ten mismatch samples of the offset run gave no figure for it.
+clk_b, en, g1). It is the event of note 1.5. Its bench now reads the first
+free decision at 1.6 us as a fall of q from the preset, because the preset
+is released after p1 rises and the SR latch no longer takes the decision
+made under reset, and q_preset_ok also checks that q still holds the preset
+after the release.
 
 4.9 ib_smp compliance
 ---------------------
@@ -385,8 +399,25 @@ gain margin at ff.
 After the static reset flip-flops were merged, the .ci/run of a clean clone
 found no initial operating point for the switch bench at tt and at six of
 its ten mismatch samples, the resonator at tt and ota_ac at ss ("Transient
-op failed", node vcm). These benches now set rshunt = 1e10 as the modulator
-bench does, and signoff sim then found the point at tt, ss and ff.
+op failed", node vcm). Those benches then set rshunt of their own. They no
+longer do: the flip-flops are set while rst is high (note 4.6), and both
+configurations give every node one shunt conductance in their spice
+options, for the Cs1, Cg and CMFB plates and the doubler's flying nodes,
+which touch only capacitors, gates and junctions while en is low. 1 nS
+lowered the doubler output by 11 mV and moved the held OTA outputs by
+12 mV, and 1 pS left the switch bench at ss without an operating point short
+of the transient fallback, so the shunt is 10 pS. At 100 pS mismatch sample
+1 of the switch bench fell back to a transient operating point. The whole
+modulator at ss finds its point at 10 pS with the tolerances of its bench,
+and found none at reltol = 1e-4.
+
+4.12 Feedback on the delay ramps
+--------------------------------
+
+A PMOS onto s1 and an NMOS onto d1, which snapped the ramps once the
+following inverter began to switch, raised the Newton iterations of 40
+cycles at tt from 48,619 to 65,021 without cutting timepoints (clock
+generator on its bench loads). They were removed.
 
 5 Model, controller and run time
 ================================
@@ -431,26 +462,28 @@ default trtol stays.
 
 The modulator bench with the controller in d_cosim took 1,035 timepoints a
 cycle against 615 with en and rst from sources (tt, dc = +0.5, the first
-10 us). The extra points lie in the 20 ns after every clk edge. Taking the
-dout, dvalid and ovl bridges out, lengthening the bridge delays to 1 ns,
-and tying the controller's bit input changed nothing, and an adc_bridge on
-clk into a d_buffer, or a d_osc clock alone, cost exactly as much as the
-whole controller. Any XSPICE event source in the deck therefore tightens the
-steps at the analog edges. At about 43 CPU minutes a run, the nine modulator
-and nine agreement runs would take CI past its 120 minutes, so the 256-cycle
-benches drive en and rst from sources with the controller's timing, and
-modulator_ctrl runs the modulator from the controller for 32 cycles after the
-release.
+10 us, reltol = 1e-4). ngspice cuts trtol from 7 to 1 for the whole circuit
+when the deck holds any A device, and says so in its log, which is why an
+adc_bridge or a d_osc alone cost as much as the whole controller. With
+`set xtrtol=7` before the run, modulator_ctrl takes 146,443 Newton
+iterations and 40,561 timepoints at tt for 20.4 us against 145,153 and
+40,354 for the same deck with en and rst from sources (+0.9 %). The
+256-cycle bench still drives en and rst from sources with the controller's
+timing.
 
 5.5 First free bit
 ------------------
 
-The comparator preset is released at a clk rising edge, and the SR latch
-then takes the decision that the regenerative latch holds from the falling
-edge before, so the first free bit reaches dout 1.3 ns after that rising
-edge (tt), while every later bit changes after a falling edge. The
-controller registers dout on the rising edge and takes the preset there in
-simulation, with 1.3 ns of hold margin.
+The comparator preset was released at a clk rising edge, and the SR latch
+then took the decision that the regenerative latch held from the falling
+edge before, made on x2 = 0, so the first free bit reached dout 1.3 ns after
+that rising edge (tt). The preset is now released only after p1 has risen
+and reset the regenerative latch (note 4.6), so the first free decision is
+taken at the next p1 falling edge on x2 = -a2 and every dout edge lies about
+200 ns from a registering edge (row dout_margin). The controller launches
+en and rst on the falling clk edge, half a period before the edge that
+samples them, where the rising-edge launch reached the clock generator's
+flip-flops about 0.3 ns after the sampling edge.
 
 5.6 Operating points with the merged extraction
 -----------------------------------------------

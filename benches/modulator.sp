@@ -28,12 +28,12 @@ rrst   rsts  rst   50
 xdut   vdd 0 vinp vinn vrefp vrefn vcm clk en rst dout levelgate_modulator
 cdout  dout  0     20f
 
-* The logic nodes swing a few fC, below the default charge tolerance of
-* 1e-14 C, so the step control did not see them: the step grew to over 1 ns
-* on the clock generator's ramps just before the p1 driver switched, Newton
-* failed on that step and the run stopped with a timestep too small. A
-* bitstream mean and a supply current need no tighter reltol.
-.option chgtol=1e-15
+* The logic nodes hold a few fC, below the default charge tolerance of
+* 1e-14 C, so the step control did not see them switch: the step grew to
+* over 1 ns on the clock generator's ramps just before the p1 driver
+* switched, Newton failed on that step and the run stopped with a timestep
+* too small (design note 1.5). 1e-15 still stopped once in six runs.
+.option chgtol=1e-16
 .tran 2n 109.35u 0 20n
 .save v(clk) v(rst) v(dout) i(vdd)
 

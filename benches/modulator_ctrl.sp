@@ -44,7 +44,7 @@ xdut   vdd 0 vinp vinn vrefp vrefn vcm clk en rst bit levelgate_modulator
 cbit   bit    0     20f
 
 * the charge tolerance of the modulator bench, for the logic nodes
-.option chgtol=1e-15
+.option chgtol=1e-16
 
 .tran 2n 20.4u 0 20n
 .save v(clk) v(en) v(rst) v(dout) v(dvalid) v(bit)

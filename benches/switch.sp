@@ -96,8 +96,9 @@ save v(vdd) v(p2) v(topp) v(botp) v(topn) v(botn) v(vinp) v(vinn) v(xdut.vdbl)
 run
 rusage totiter tranpoints loadtime
 
-* 10 cycles for the doubler, then 128 samples, each taken as
-* p2 starts to rise, after p1d has fallen
+* 10 cycles for the doubler, then 128 samples, each taken 1 ns before p2
+* starts to rise, inside the non-overlap after p1d has fallen, because p2d
+* rises with p2 and the DAC switches begin to move the top plates there
 let held   = (v(topp) - v(botp)) - (v(topn) - v(botn))
 let level  = 0.1 * v(vdd)[0]
 let record = vector(128)
@@ -113,8 +114,9 @@ while k < 128
   else
     let sample = 1e9
     let vdbl = 1e9
-    meas tran sample find held at=$&tsample > /dev/null
-    meas tran vdbl find v(xdut.vdbl) at=$&tsample > /dev/null
+    let tread = tsample - 1n
+    meas tran sample find held at=$&tread > /dev/null
+    meas tran vdbl find v(xdut.vdbl) at=$&tread > /dev/null
     if sample > 1e8
       let missed = missed + 1
     end

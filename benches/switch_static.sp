@@ -116,8 +116,9 @@ save v(vdd) v(p2) v(topp) v(botp) v(topn) v(botn)
 run
 rusage totiter tranpoints loadtime
 
-* the last of the four cycles of each level, sampled as p2 starts to rise
-* and written as its difference from the input in uV
+* the last of the four cycles of each level, sampled 1 ns before p2 starts
+* to rise, as in the switch bench, and written as its difference from the
+* input in uV
 let held   = (v(topp) - v(botp)) - (v(topn) - v(botn))
 let threshold = 0.1 * v(vdd)[0]
 let level  = vector(16)
@@ -145,7 +146,8 @@ while k < 16
   meas tran tsample when v(p2)=$&threshold rise=$&edge > /dev/null
   let sample = 1e9
   if tsample > 0
-    meas tran sample find held at=$&tsample > /dev/null
+    let tread = tsample - 1n
+    meas tran sample find held at=$&tread > /dev/null
   end
   if sample > 1e8
     let missed = missed + 1

@@ -64,6 +64,68 @@ on the clk pin and rppd delays stalled at 11.7 us. Neither the doubler nor
 the decoupling capacitor is the cause. The bench keeps reltol = 1e-4, which
 carries all 272 cycles through (modulator_cpu in signoff/pending).
 
+1.5 Stall at the p1 edges, bisected
+-----------------------------------
+
+The stall of note 1.4 was bisected at the default reltol with a 20 ns step
+cap over the 272 cycles of the modulator bench at tt (trial decks outside
+the project; the stand-ins named are diagnostic only). The table lists each
+run with the time at which it stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Result
+   * - clock generator alone on its bench loads, first cut
+     - ran through at tt (56,981 timepoints, 277,926 iterations), stopped at
+       74.0 us at ss, -40 C and 1.32 V
+   * - clock generator of note 4.6 alone
+     - ran through at tt, ss, ff, ss -40 C 1.32 V and ff 85 C 1.08 V
+       (55,556 timepoints, 326,773 iterations at tt)
+   * - clock generator, bias, sampler, stage 1 and the DAC drive, q from a
+       source
+     - stopped at 12.51 us
+   * - the same with stage 2
+     - stopped at 102.3 us
+   * - the same as the third row with an ideal OTA1
+     - ran through
+   * - the third row with the schematic sampler and vdbl from a source
+     - ran through
+   * - whole modulator, dc = 0
+     - stopped at 14.51 us (18.51 us at dc = +0.5 with the first cut)
+
+Changes tried on the whole modulator each moved the stall but removed none:
+ideal resistors in place of rppd (14.9 us, 23.7 us), the KLU solver
+(24.3 us to 33.7 us, and 1.7 us at ff), trap integration (4.5 us, 33.9 us),
+trtol = 2 (65.7 us), reltol = 5e-4 (26.9 us), reltol = 5e-3 (0.4 us to
+42.1 us), breakpoints 3 ns to 10 ns after each clk edge (24.9 us) and
+itl4 = 40, which changed nothing because ngspice gives every timepoint at
+least 100 iterations.
+
+Every stall but two came 7.1 ns to 7.7 ns after a clk rising edge, while
+the non-overlap ramp s1 crossed the threshold of the p1 driver chain and the
+doubler's level shifter was still rising. The steps into that instant had
+grown to 0.5 ns to 1.4 ns on the ramp. The step control takes a charge
+error of chgtol = 1e-14 C on every node as acceptable, and a logic node
+holds only a few fC, so it never saw a1 and p1 begin to switch, and Newton
+had to find them, p1 and forty switch gates in one step. When Newton fails,
+ngspice cuts the step by eight and starts again from the last iterate of the
+failed attempt, because its OSDI devices are evaluated on the previous
+solution vector and have no predictor, so the smaller steps failed too. The
+node that ngspice names is the first one in its list that failed, which is
+why it named vcm, vrefp and clk.
+
+chgtol = 1e-16 lets the step control follow the logic nodes. With it, at
+the default reltol, the modulator ran through at tt (dc = 0 and +0.5), ss
+(dc = -0.5 and +0.5) and ff (dc = -0.5), at 674,500 to 753,876 Newton
+iterations a run. chgtol = 1e-15 stopped once in six runs (ss, dc = +0.5),
+and chgtol = 1e-16 with reltol = 2e-3 stopped once at ff. reltol = 1e-4 with
+the 20 ns cap ran through at tt, ss and ff at 698,333 to 703,086 iterations.
+The modulator and modulator_ctrl benches use chgtol = 1e-16 at the default
+reltol. Their cost stays well above the 260,000 iterations of the CPU
+budget (modulator_cpu in signoff/pending).
+
 2 Sampler
 =========
 
@@ -496,3 +558,21 @@ ota_noise now set rshunt = 1e10 as ota_ac does, and the switch bench 1e9,
 because 1e10 with a larger itl1 and itl6 failed 8 of the 10 samples. signoff
 sim then found every point: ota_stb and ota_noise at tt, ss and ff, and the
 switch at tt, ss and ff and at its 10 samples (-127.9 dB to -112.7 dB).
+Those per-bench shunts have since given way to the one shunt of note 4.11.
+
+5.7 Cost of the block benches
+-----------------------------
+
+The switch bench takes about 287 accepted and 103 rejected timepoints a
+cycle at about 4.3 iterations each (230,000 iterations at tt), 206 of them
+in the 15 ns after each clk edge. Looser settings spoiled the THD of the
+mismatch samples (sample 2 went from -113 dB to between -80 dB and -108 dB
+with trtol 14 to 25 or trap integration) or stalled, so the bench keeps
+reltol = 5e-4 and misses half its iterations (switch_cpu in
+signoff/pending). Read 1 ns before p2 rather than on the p2 edge, the held
+charge is flat within 3 uV, where a read on the edge jumped by about 80 uV
+at looser tolerances. ota_settle now takes its short-phase packets and its
+settled values from one run (12.6 CPU s instead of 23.2 at tt), and the
+resonator, OTA, bias and comparator decks have the step caps that their
+figures need, stated in each deck.
+

@@ -217,3 +217,106 @@ coverage.
        2.6).
      - switch bench doubler figures (vdbl_min_v, vdbl_8cycles_v).
 
+
+4 Review of the drawn sampler, the model and the controller
+==========================================================
+
+The drawn sampler, the model and the controller were reviewed by reading
+every netlist, bench and the pending list and a clean-clone CI run of the
+landed design, and the changed plan once more by a reviewer with no part in
+it. The table gives the findings that this revision repairs, with their
+coverage. Findings on the model's coefficients, the sampler at overload and
+start-up and the drawing of the OTA and stage 1 network (D6, E1 to E5,
+E7 to E13) are not repaired here and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The sign-off cost 718 CPU minutes and 94 minutes on 8 cores and
+       ended SIGNOFF FAIL on a modulator run that timed out while 11 to 15
+       simulations shared the cores.
+     - blocker
+     - One modulator command bench a DC input prints the mean error, the
+       power, the dout margin and the model's difference from the same
+       transient; the agreement bench is gone. Every command bench runs one
+       simulation at a time, and the configurations run one after the other.
+       The transient's cost is held as Newton iterations and timepoints,
+       which the bench prints (design notes 1.5 and 5.7).
+     - CI wall and CPU time in the README. The 30-minute and 200-CPU-minute
+       aims are not met (ci_time, modulator_cpu in signoff/pending).
+   * - D2
+     - Neither reset flip-flop had a set or reset, and the plates that float
+       while en is low needed a per-bench rshunt.
+     - major
+     - Four set-reset latches set by rst (design note 4.6). One 10 pS shunt
+       in each configuration's spice options with its reason; no bench sets
+       rshunt (design note 4.11).
+     - Every bench's run log at tt, ss and ff in CI; op_fallback in
+       signoff/pending for what still falls back.
+   * - D3
+     - The first free bit reached dout 1.3 ns after the clk rising edge
+       that registers it.
+     - major
+     - The preset is released only after p1 has risen (design note 5.5).
+     - Row dout_margin (at least 100 ns) of the modulator bench at every
+       corner and DC input; clockgen row reset_release_after_p1.
+   * - D4
+     - The controller ran the transistor modulator at tt only.
+     - minor
+     - modulator_ctrl's four rows at tt, ss and ff.
+     - Rows controller_en_cycles, controller_rst_cycles,
+       controller_dvalid_cycles and controller_register at every corner.
+   * - D5
+     - The clock generator timed its edges with rppd.
+     - minor
+     - The non-overlap is a PMOS ramp into cap_cmim. Three rsil delays
+       missed the p1d window, so the delayed phases keep rppd (design note
+       4.7).
+     - clockgen rows at both ends of temperature and supply;
+       clockgen_rppd in signoff/pending.
+   * - D7
+     - A second flip-flop releasing the preset at a clk edge lets the SR
+       latch take the decision made on x2 = 0.
+     - major
+     - The second flip-flop still counts the clock; its slave opens only
+       while p1d is high, after p1 has reset the regenerative latch.
+     - Rows dout_margin and reset_release_after_p1; the comparator bench's
+       q_preset_ok, which reads q after the release.
+   * - D8
+     - The mean was read from the clk edge after rst fell, the preset bit
+       of the last reset cycle, and v255 lay past the run.
+     - major
+     - The reads start at v0, the run ends after v255 (109.35 us), and the
+       model reads from v0 with the same forced first bit.
+     - tests/test_bitstream.py (reads from v0, the last read) and
+       tests/test_model.py (first reads); rows mean_error and
+       model_agreement.
+   * - D9
+     - The controller launched rst on the clk rising edge, a hold race at
+       the clock generator.
+     - major
+     - en and rst are registered on the falling edge; the 256-cycle bench
+       launches them 1 ns after falling edges.
+     - The controller testbench (launch-edge monitors), the controller in
+       the loop at every corner, row dout_margin.
+   * - D10
+     - The planned runs added up to more than 200 CPU minutes.
+     - major
+     - The CPU of every bench is recorded as counts and the CI's CPU time
+       in the README.
+     - Not met: ci_time in signoff/pending.
+   * - E6
+     - rst_delay = 550 released rst with clk high, not 150 ns after the
+       falling edge as its comment said.
+     - major
+     - The cases are 0.3 ns, 350 ns and 395 ns after the rising edge, early
+       in clk high, 150 ns after the fall and near the end of clk low.
+     - Rows reset_release_integrators and reset_release_comparator at every
+       corner.

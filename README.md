@@ -47,14 +47,16 @@ The top-level ports are listed below.
 | vcm | in | common-mode reference, vdd / 2 |
 | clk | in | 2.5 MHz master clock, 50 % duty |
 | en | in | high for operation; low stops the bias, the doubler and the clocks |
-| rst | in | high shorts Ci1 and Ci2 and presets the comparator to q = 1; the integrators leave reset at the first clk rising edge after rst falls and the comparator one clock later |
+| rst | in | high shorts Ci1 and Ci2 and presets the comparator to q = 1; the integrators leave reset at the first clk rising edge after rst falls (rsti falls about 4 ns after it), and the comparator's preset once p1 has risen one clock later |
 | dout | out | bitstream, read on the rising edge of clk |
 
 The controller levelgate_ctrl sits between the system and the ports en and
-rst. It synchronises enable to clk in two flip-flops and raises en on the
-third rising edge after enable rises. rst is high while en is low and falls
-on the 16th edge after en rises (6.4 us), so that the bias, the doubler and
-the common-mode loops settle, and dvalid follows two edges later. dout
+rst. It synchronises enable to clk in two flip-flops, and en and rst are
+launched on falling edges of clk, half a period before the rising edge on
+which the clock generator samples them. en rises on the falling edge after
+the third rising edge after enable rises. rst is high while en is low and
+falls 16 cycles after en rises (6.4 us), so that the bias, the doubler and
+the common-mode loops settle, and dvalid follows two rising edges later. dout
 registers the modulator's bit on every rising edge of clk, and ovl is
 asserted on the 32nd equal bit and released on the first differing bit, with
 its counter cleared while rst is high. arst_n forces every output low at
@@ -76,8 +78,12 @@ The behavioural model (model/levelgate_model.py) is the loop of the
 architecture with finite-gain leakage, slew-limited and linear settling,
 kT/C noise, OTA noise (an estimate from .noise), the sampler's distortion
 with its dependence on tone frequency, the offsets and the resonator's g.
-The model and agreement benches fit it to the block benches of their corner
-(model/fit.py) through signoff's header and netlist.
+The model and modulator benches fit it to the block benches of their corner
+(model/fit.py) through signoff's header and netlist. The modulator bench
+(model/modulator.py) runs the transistor modulator at one DC input and
+prints the bitstream mean and its error, the power, the least time between a
+dout edge and a clk rising edge, the model's mean over the same reads and
+their difference, and the transient's Newton iterations and timepoints.
 
 ## 2 Results
 
@@ -183,12 +189,12 @@ The targets are listed below. CORNER is tt, ss or ff (default tt).
 | make extracted | the sampler's extraction with each device's fingers merged, build/merged/levelgate_sampler.spice, which the modulator's configuration simulates |
 | make switch CORNER=ss | the compensated switch pair into the real first integrator, 0.6 Vpp differential at 19.53 kHz, 128 coherent samples, prints thd_db; then the static transfer at 16 held inputs (thd_static_db, which stands for slow tones) |
 | make opamp | ota_ac, ota_stb, ota_cm and ota_noise at CORNER, and ota_settle at ss |
-| make modulator CORNER=ff | the whole modulator on transistors for 256 cycles at DC inputs of -0.5, 0 and +0.5 of full scale |
+| make modulator CORNER=ff | the modulator bench at DC inputs of -0.5, 0 and +0.5 of full scale, three runs side by side: each bitstream mean, its error, the power, the dout margin and the model's difference |
 | make bias, make comparator, make clockgen | the block benches at CORNER |
 | make crossings | the shortest bench of each block and the modulator at dc = 0 at six crossings of the ranges, outside CI; writes doc/crossings.rst |
 | make offsets | the comparator and OTA input offsets over 10 fixed-seed samples at tt |
 | make flow | the stock OpenROAD flow of the controller into build/flow, then its setup and hold slack at the slow and fast corners and the routing violations |
-| make reset_phase | the modulator at tt and dc = 0 with rst falling 0.3 ns after clk rises and 150 ns after it falls, outside CI |
+| make reset_phase | the modulator bench at tt and dc = 0 with rst falling 0.3 ns after clk rises and 150 ns after it falls, in place of the controller's launch after a falling edge, outside CI |
 | make logic | the controller's self-checking testbench and its reset test in Icarus (failures, unknown_outputs) |
 | make test | the pytest tests of the measurement code, the model, the controller benches and the generators |
 | make ci | .ci/run, what CI runs |

@@ -28,13 +28,13 @@ rrst   rsts  rst   50
 xdut   vdd 0 vinp vinn vrefp vrefn vcm clk en rst dout levelgate_modulator
 cdout  dout  0     20f
 
-* The logic nodes hold a few fC, below the default charge tolerance of
-* 1e-14 C, so the step control did not see them switch: the step grew to
-* over 1 ns on the clock generator's ramps just before the p1 driver
-* switched, Newton failed on that step and the run stopped with a timestep
-* too small (design note 1.5). 1e-15 still stopped once in six runs.
-.option chgtol=1e-16
-.tran 2n 109.35u 0 20n
+* At the default reltol the run stops with a timestep too small a few ns
+* after some clk rising edges (design note 1.5). chgtol = 1e-16, which lets
+* the step control follow the logic nodes, cleared most of these stops but
+* not one at a clk edge at ff, -40 C and 1.32 V, so the bench keeps
+* reltol = 1e-4 with a 2 ns step cap, which has carried every run through.
+.option reltol=1e-4
+.tran 2n 109.35u
 .save v(clk) v(rst) v(dout) i(vdd)
 
 .control

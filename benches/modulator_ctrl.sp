@@ -43,10 +43,10 @@ rrst     rsts   rst   50
 xdut   vdd 0 vinp vinn vrefp vrefn vcm clk en rst bit levelgate_modulator
 cbit   bit    0     20f
 
-* the charge tolerance of the modulator bench, for the logic nodes
-.option chgtol=1e-16
+* the step control of the modulator bench
+.option reltol=1e-4
 
-.tran 2n 20.4u 0 20n
+.tran 2n 20.4u
 .save v(clk) v(en) v(rst) v(dout) v(dvalid) v(bit)
 
 .control

@@ -44,8 +44,8 @@ xlrp   sp     p1_b   vdd    vdd sg13_lv_pmos w=0.5u l=0.13u $ 0.5u: reset
 * The latch nodes drive the bottom of each stack, so that their load does not
 * depend on the state of q.
 
-* rstc falls at clk rising, a few ns before p1 resets the latch, so q can take
-* the last decision made under reset for that moment. q is only used in p2d.
+* rstc falls only after p1 has risen and reset the latch, so q keeps the
+* preset until the first free decision at the next fall of p1.
 
 * q = not (sm and q_b)
 xqn1   q      q_b    qs     vss sg13_lv_nmos w=0.6u l=0.13u $ 0.6u: series pair

@@ -117,14 +117,18 @@ node that ngspice names is the first one in its list that failed, which is
 why it named vcm, vrefp and clk.
 
 chgtol = 1e-16 lets the step control follow the logic nodes. With it, at
-the default reltol, the modulator ran through at tt (dc = 0 and +0.5), ss
-(dc = -0.5 and +0.5) and ff (dc = -0.5), at 674,500 to 753,876 Newton
+the default reltol, the modulator ran through at tt (dc = 0 and +0.5 twice),
+ss (dc = -0.5 and +0.5) and ff (dc = -0.5), at 674,500 to 753,876 Newton
 iterations a run. chgtol = 1e-15 stopped once in six runs (ss, dc = +0.5),
-and chgtol = 1e-16 with reltol = 2e-3 stopped once at ff. reltol = 1e-4 with
-the 20 ns cap ran through at tt, ss and ff at 698,333 to 703,086 iterations.
-The modulator and modulator_ctrl benches use chgtol = 1e-16 at the default
-reltol. Their cost stays well above the 260,000 iterations of the CPU
-budget (modulator_cpu in signoff/pending).
+chgtol = 1e-16 with reltol = 2e-3 stopped once at ff, and chgtol = 1e-16
+stopped once at ff, -40 C and 1.32 V, at 76.5 us, on the first step after
+the start of a clk edge, where no logic node had moved yet. That second kind
+of stop is not explained. reltol = 1e-4 with a 20 ns cap ran through at tt,
+ss and ff at 698,333 to 703,086 iterations, and with a 2 ns cap it has
+carried every modulator run of the project through, so the modulator and
+modulator_ctrl benches keep reltol = 1e-4 and the 2 ns cap. Their cost stays
+far above the 260,000 iterations of the CPU budget (modulator_cpu in
+signoff/pending).
 
 2 Sampler
 =========

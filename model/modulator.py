@@ -33,6 +33,7 @@ import levelgate_model as model  # noqa: E402
 
 CYCLES = 256
 PERIOD_S = 400e-9
+TRAN = ".tran 2n "
 STOP = "109.35u"
 STOP_S = 109.35e-6
 
@@ -98,9 +99,9 @@ def run_transistors(env, dc, rst_delay, cycles):
     stop = STOP_S + math.ceil(rst_delay / PERIOD_S) * PERIOD_S
     text = blocks.deck_text("modulator", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                             parameters={"dc": dc, "rst_delay": rst_delay},
-                            replace={f" {STOP} ": f" {stop * 1e6:.2f}u "})
-    if f"{stop * 1e6:.2f}u" not in text:
-        raise BenchError(f"benches/modulator.sp does not stop at {STOP}")
+                            replace={f"{TRAN}{STOP}": f"{TRAN}{stop * 1e6:.2f}u"})
+    if f"{TRAN}{stop * 1e6:.2f}u" not in text:
+        raise BenchError(f"benches/modulator.sp has no '{TRAN}{STOP}' line")
     _, folder = blocks.run_deck("modulator", text, folder)
     with open(os.path.join(folder, "modulator.log"), encoding="ascii", errors="replace") as log:
         counts = transient_counts(log.read())

@@ -32,9 +32,11 @@ cdout  dout  0     20f
 * after some clk rising edges (design note 1.5). chgtol = 1e-16, which lets
 * the step control follow the logic nodes, cleared most of these stops but
 * not one at a clk edge at ff, -40 C and 1.32 V, so the bench keeps
-* reltol = 1e-4 with a 2 ns step cap, which has carried every run through.
+* reltol = 1e-4. The step is capped at 20 ns: the measures need no finer
+* grid in the quiet part of each phase, and a 2 ns cap added about a sixth
+* to the Newton iterations (design note 1.5).
 .option reltol=1e-4
-.tran 2n 109.35u
+.tran 20n 109.35u
 .save v(clk) v(rst) v(dout) i(vdd)
 
 .control

@@ -14,21 +14,26 @@ OTA loop gain on both integrator loads, differential and common mode
 * ---------------------------------------------------------------------------
 * Supplies, references, input
 * ---------------------------------------------------------------------------
+* The supply, the references, the input and en rise from 0 V in the first
+* 100 ns, so the transient starts from the unpowered circuit; the powered
+* operating point at ff found no solution by gmin or source stepping and
+* fell back to ngspice's transient operating point (design note 4.13). The
+* DC values serve the operating points of the loop-gain runs.
 
-vsup   vdd    0      {vdd}
-vcms   vcm_s  0      {vcm}
+vsup   vdd    0      dc {vdd} pwl(0 0 100n {vdd})
+vcms   vcm_s  0      dc {vcm} pwl(0 0 100n {vcm})
 rcm    vcm_s  vcm    50
 * on-chip decoupling of vcm, as in levelgate_modulator
 xcvcm  vcm    0      cap_cmim w=36u l=36u
-vrps   vrp_s  0      {vcm+0.3}
+vrps   vrp_s  0      dc {vcm+0.3} pwl(0 0 100n {vcm+0.3})
 rrp    vrp_s  vrefp  50
-vrns   vrn_s  0      {vcm-0.3}
+vrns   vrn_s  0      dc {vcm-0.3} pwl(0 0 100n {vcm-0.3})
 rrn    vrn_s  vrefn  50
-vips   vip_s  0      {vcm+0.05}
+vips   vip_s  0      dc {vcm+0.05} pwl(0 0 100n {vcm+0.05})
 rip    vip_s  vinp   50
-vins   vin_s  0      {vcm-0.05}
+vins   vin_s  0      dc {vcm-0.05} pwl(0 0 100n {vcm-0.05})
 rin    vin_s  vinn   50
-vens   en_s   0      {vdd}
+vens   en_s   0      dc {vdd} pwl(0 0 100n {vdd})
 ren    en_s   en     50
 
 * ---------------------------------------------------------------------------
@@ -207,7 +212,8 @@ if reached < 3190n
   quit 1
 end
 
-let vdd_v = v(vdd)[0]
+* the supply rises from 0 V, so its level is read at the end of the run
+meas tran vdd_v find v(vdd) at=3195n > /dev/null
 set vdd_v = "$&vdd_v"
 
 * settled values at the ends of p1 and p2 of the last cycle

@@ -126,8 +126,27 @@ the start of a clk edge, where no logic node had moved yet. That second kind
 of stop is not explained. reltol = 1e-4 with a 20 ns cap ran through at tt,
 ss and ff at 698,333 to 703,086 iterations, and with a 2 ns cap it has
 carried every modulator run of the project through, so the modulator and
-modulator_ctrl benches keep reltol = 1e-4 and the 2 ns cap. Their cost stays
-far above the 260,000 iterations of the CPU budget (modulator_cpu in
+modulator_ctrl benches keep reltol = 1e-4. The clean-clone CI of df2c586
+ran the modulator bench with the 2 ns cap at about 830,000 iterations a run.
+With the power-up of note 4.13 and a 20 ns cap, `signoff sim` of the
+modulator bench at tt, ss and ff and dc = -0.5, 0 and +0.5 ran all nine
+points through at 701,018 to 727,029 iterations and 177,639 to 189,175
+timepoints, accepted and rejected (tt, dc = 0: 727,029 iterations, 187,517
+timepoints, 1402 s of matrix load time), with every row met (mean error
+and mean difference at most 0.0078, dout margin at least 196 ns, 0.366 mW
+at tt), so the modulator bench now caps the step at 20 ns.
+
+A 9 us run at tt with the release at 2.3 us (trial deck, reltol = 1e-4,
+20 ns cap) shows where the cost lies: 485 accepted timepoints a steady
+cycle, of which about 185 fall in the 20 ns after each clk rising edge and
+about 211 in the 20 ns after each falling edge, in three bursts each (0 ns
+to 2 ns, the clk buffers and phase gates; 3.5 ns to 5 ns; 8 ns to 10 ns,
+the non-overlap ramp reaching the phase drivers), and fewer than one a
+10 ns in the quiet part of each phase. 4,474 of its 15,245 timepoints were
+rejected, and a timepoint took 3.9 Newton iterations. The cost is thus set
+by the number of sequential switching events after each clk edge and by the
+tolerance that the stall forces on them, not by the step cap, and stays far
+above the 260,000 iterations of the CPU budget (modulator_cpu in
 signoff/pending).
 
 2 Sampler
@@ -484,6 +503,63 @@ A PMOS onto s1 and an NMOS onto d1, which snapped the ramps once the
 following inverter began to switch, raised the Newton iterations of 40
 cycles at tt from 48,619 to 65,021 without cutting timepoints (clock
 generator on its bench loads). They were removed.
+
+4.13 Operating points at ss, and benches that power up
+-------------------------------------------------------
+
+The clean-clone .ci/run of df2c586 ended SIGNOFF FAIL because the modulator
+bench at ss (-40 C, 1.08 V) found no initial operating point at its
+reltol = 1e-4: gmin stepping, source stepping and ngspice's transient
+operating point all failed, the last with NaN on every node. Operating-point
+decks of the same circuit (trial decks outside the project, .op only) showed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial at ss, dc = -0.5 unless named
+     - Result
+   * - reltol = 1e-4, dc = -0.5, 0 and +0.5
+     - no point
+   * - reltol = 1e-3, 5e-4
+     - found by source stepping
+   * - reltol = 2e-4, dc = -0.5, 0 and +0.5
+     - found by source stepping at -0.5 and 0, none at +0.5
+   * - reltol = 1e-4 with a shunt of 100 pS or 1 nS
+     - found by source stepping
+   * - reltol = 1e-4 with a shunt of 1 pS
+     - no point
+   * - reltol = 1e-4 with abstol = 1e-11, abstol = 1e-10 or vntol = 1e-5
+     - found by source stepping
+   * - reltol = 1e-4 with itl1 = 1000, gminsteps = 100, srcsteps = 100,
+       gmin = 1e-11, or the comparator's latch held in reset
+     - no point
+   * - ss models at 27 C and 1.08 V
+     - no point; tt and ff find it by gmin stepping
+
+Gmin stepping failed in every trial at ss. The clock generator alone, with
+en low, clk low and rst high, fails it too. Leaving out any one of eleven of
+its PMOS devices (xa1p, xa2p, xd2p, xg1p2, xg2p2, xs1p, xs2p, xp1dp2,
+xp1dbp, xp2dbp, xcp), most of them off, lets it pass, while ideal resistors
+in place of rppd, the clock generator without its latches or its gate
+capacitors, or a shunt of 10 nS do not, so no one device or node is the
+cause. Each leaf of the modulator, with its ports held at the levels of the
+point that reltol = 1e-3 found, finds its own point. In that point the OTA
+interiors and outputs, the Cs1, Cs2, Cg and CMFB plates and the doubler's
+vdbl, fa and fb sit at levels that no device sets while en is low, so the
+powered, disabled circuit has no operating point that is well posed.
+
+The modulator benches and ota_stb therefore start unpowered: the supply, the
+references and the input rise from 0 V in the first 100 ns, so the
+operating point is the circuit at 0 V with every capacitor discharged, as a
+chip is at power-on, and the run then powers it up. ota_stb had fallen back
+to ngspice's transient operating point at ff in the same CI run; with the
+ramp it finds every point by gmin stepping, and its phase margins at tt and
+ff moved by under 0.01 degree (signoff sim of ota_stb at tt and ff). Its
+clock and hold levels were read from v(vdd) at time 0, which the ramp made
+0 V, so a first trial held the clocks low and printed phase margins 10 to
+35 degrees off; the level is now read at the end of the transient. The other
+benches still start from a powered operating point, found directly or by
+gmin or source stepping at every corner in that CI run.
 
 5 Model, controller and run time
 ================================

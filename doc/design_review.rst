@@ -257,9 +257,12 @@ E7 to E13) are not repaired here and stand in signoff/pending.
      - major
      - Four set-reset latches set by rst (design note 4.6). One 10 pS shunt
        in each configuration's spice options with its reason; no bench sets
-       rshunt (design note 4.11).
+       rshunt (design note 4.11). The modulator benches and ota_stb power
+       up from 0 V, because the powered, disabled modulator has no
+       well-posed operating point at ss (design note 4.13).
      - Every bench's run log at tt, ss and ff in CI; op_fallback in
-       signoff/pending for what still falls back.
+       signoff/pending for the disabled levels that the circuit does not
+       yet set.
    * - D3
      - The first free bit reached dout 1.3 ns after the clk rising edge
        that registers it.

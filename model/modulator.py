@@ -33,7 +33,7 @@ import levelgate_model as model  # noqa: E402
 
 CYCLES = 256
 PERIOD_S = 400e-9
-TRAN = ".tran 2n "
+TRAN = ".tran 20n "
 STOP = "109.35u"
 STOP_S = 109.35e-6
 

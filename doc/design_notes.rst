@@ -134,7 +134,14 @@ points through at 701,018 to 727,029 iterations and 177,639 to 189,175
 timepoints, accepted and rejected (tt, dc = 0: 727,029 iterations, 187,517
 timepoints, 1402 s of matrix load time), with every row met (mean error
 and mean difference at most 0.0078, dout margin at least 196 ns, 0.366 mW
-at tt), so the modulator bench now caps the step at 20 ns.
+at tt), so the modulator bench now caps the step at 20 ns. At ff, -40 C
+and 1.32 V (the crossing ff_cold_high of make crossings, dc = 0) the same
+bench stopped at 72.5 us with a timestep too small of 2.5e-20 s on node
+vcm, on the first step of a clk rising edge, before any node had moved. It
+is the second kind of stop above (76.5 us with chgtol = 1e-16, also at the
+start of a rising edge): a step that fails at any size, so the solution
+that it starts from, not the step, is at fault there. It is not explained
+(crossings_convergence in signoff/pending).
 
 A 9 us run at tt with the release at 2.3 us (trial deck, reltol = 1e-4,
 20 ns cap) shows where the cost lies: 485 accepted timepoints a steady

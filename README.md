@@ -84,6 +84,10 @@ The model and modulator benches fit it to the block benches of their corner
 prints the bitstream mean and its error, the power, the least time between a
 dout edge and a clk rising edge, the model's mean over the same reads and
 their difference, and the transient's Newton iterations and timepoints.
+The modulator benches and ota_stb raise the supply, the references and the
+input from 0 V in their first 100 ns, so each run starts from the unpowered
+circuit, because the powered circuit with en low has no well-posed
+operating point at ss (design note 4.13).
 
 ## 2 Results
 

@@ -14,11 +14,13 @@ OTA loop gain on both integrator loads, differential and common mode
 * ---------------------------------------------------------------------------
 * Supplies, references, input
 * ---------------------------------------------------------------------------
-* The supply, the references, the input and en rise from 0 V in the first
+* The supply, the references and the input rise from 0 V in the first
 * 100 ns, so the transient starts from the unpowered circuit; the powered
 * operating point at ff found no solution by gmin or source stepping and
-* fell back to ngspice's transient operating point (design note 4.13). The
-* DC values serve the operating points of the loop-gain runs.
+* fell back to ngspice's transient operating point (design note 4.13). en
+* rises once the supply is up, at 151 ns: with en rising with the supply,
+* the OTAs at ss had not settled by the holds. The DC values serve the
+* operating points of the loop-gain runs.
 
 vsup   vdd    0      dc {vdd} pwl(0 0 100n {vdd})
 vcms   vcm_s  0      dc {vcm} pwl(0 0 100n {vcm})
@@ -33,7 +35,7 @@ vips   vip_s  0      dc {vcm+0.05} pwl(0 0 100n {vcm+0.05})
 rip    vip_s  vinp   50
 vins   vin_s  0      dc {vcm-0.05} pwl(0 0 100n {vcm-0.05})
 rin    vin_s  vinn   50
-vens   en_s   0      dc {vdd} pwl(0 0 100n {vdd})
+vens   en_s   0      dc {vdd} pwl(0 0 150n 0 151n {vdd})
 ren    en_s   en     50
 
 * ---------------------------------------------------------------------------

@@ -560,13 +560,35 @@ references and the input rise from 0 V in the first 100 ns, so the
 operating point is the circuit at 0 V with every capacitor discharged, as a
 chip is at power-on, and the run then powers it up. ota_stb had fallen back
 to ngspice's transient operating point at ff in the same CI run; with the
-ramp it finds every point by gmin stepping, and its phase margins at tt and
-ff moved by under 0.01 degree (signoff sim of ota_stb at tt and ff). Its
-clock and hold levels were read from v(vdd) at time 0, which the ramp made
-0 V, so a first trial held the clocks low and printed phase margins 10 to
-35 degrees off; the level is now read at the end of the transient. The other
-benches still start from a powered operating point, found directly or by
-gmin or source stepping at every corner in that CI run.
+ramp it finds every point by gmin stepping. Its clock and hold levels were
+read from v(vdd) at time 0, which the ramp made 0 V, so a first trial held
+the clocks low and printed phase margins 10 to 35 degrees off; the level is
+now read at the end of the transient. In the clean-clone CI run of
+4abe66b, with en rising with the supply, the OTAs at ss had not settled by
+the holds (s1p and s1n 83 mV apart at the end of p1) and the loop-gain
+measures found nothing, since the bench's initial conditions on the
+summing, CMFB and bias nodes were imposed on the unpowered circuit. Without
+those initial conditions ss passed but ff stopped with a timestep too small
+at 801 ns on p1. With en rising at 151 ns, once the supply is up, every
+operating point is found by gmin stepping at tt, ss and ff, the settled
+summing nodes at ss agree within 1 uV, and the worst phase margins are
+72.97, 67.92 and 73.04 degrees (CMFB loop 65.50, 66.47 and 65.00 degrees)
+against 72.97, 68.0 and 73.05 degrees (65.50, 66.5 and 64.99) before
+(signoff sim of ota_stb at each corner). The other benches still start
+from a powered operating point, which each found directly or by gmin or
+source stepping at every corner in the clean-clone CI run of 4abe66b.
+
+With the power-up, a shunt ten times smaller than the configuration's
+(1 pS, a copy of the configuration outside the project) left the modulator
+bench at tt, dc = 0 at the same bitstream mean (0), mean difference (0) and
+power (0.3664 mW), and moved the dout margin from 198.57 ns to 198.56 ns
+(signoff sim). The fitted comparator offset went from +0.125 mV to
+-0.125 mV, one step of the comparator bench's search. The switch bench at
+tt gave -124.65 dB of THD, 1.7511 kohm and a lowest doubler output of
+2.1005 V at 1 pS, against -125.60 dB, 1.75103 kohm and 2.09977 V at 10 pS
+in the clean-clone CI run of 4abe66b: the THD moved by 1 dB at the
+numerical floor of the bench's reltol = 5e-4 (note 2.5), the other figures
+in their last digit.
 
 5 Model, controller and run time
 ================================

@@ -170,7 +170,13 @@ make test
 ```
 
 Both install what they need first (Debian's libopenblas-dev, then a virtual
-environment in .venv from requirements.txt). The sign-off command `signoff`,
+environment in .venv from requirements.txt). On a fresh clone of ff8544e
+with an empty HOME, `make modulator CORNER=tt` made the virtual environment,
+drew and extracted the sampler and ran the three DC inputs to their end in
+1,672 s of wall time and 4,741 s of CPU time (4,722 s user, 19 s system),
+and printed the bitstream means -0.49219, 0 and +0.49219. libopenblas-dev
+was already installed on that machine, and up to five simulations of other
+runs shared its 8 cores meanwhile. `make test` then passed its 211 tests. The sign-off command `signoff`,
 ngspice and Magic with the IHP SG13G2 kit under PDK_ROOT are required tools
 and are not installed by the project, as are OpenROAD and
 OpenROAD-flow-scripts at FLOW_HOME for the controller's flow. Only a last

@@ -96,45 +96,43 @@ holds it, the switch, OTA and modulator benches among them, simulates its
 capacitance-only extraction. The other blocks are schematic with estimated
 wire loads. The drawn sampler is signed off on its own in
 signoff/levelgate_sampler.toml with zero DRC errors, an LVS match and
-39,689 um2 of area (`signoff run signoff/levelgate_sampler.toml` before the
-clock generator was merged, which gave thd_extracted -120.4 dB, -121.2 dB and
--120.3 dB at tt, ss and ff).
+39,689 um2 of area; in the same CI run its thd_extracted was
+-126.8 dB, -125.8 dB and -114.3 dB at tt, ss and ff.
 
-The rows below come from the `.ci/run` of a clean clone of commit 1db36bd
-(build/signoff/levelgate, 81 minutes on 8 cores). That run ended SIGNOFF FAIL
-because three runs found no initial operating point: ota_stb at tt, ota_noise
-at ss inside the model bench, and mismatch sample 10 of the switch bench.
-After rshunt was set in those benches (design note 5.6), `signoff sim` of
-ota_stb and ota_noise at tt, ss and ff and of the switch at tt, ss, ff and its
-10 samples found every point; those figures are marked (sim). The whole of CI
-has not been run again since. The full table with every row and its tag is
-doc/datasheet.md.
+The rows below come from the `.ci/run` of a clean clone of commit 4fcad2f
+with an empty HOME (build/signoff/levelgate and build/signoff/levelgate_sampler,
+91 minutes on 8 cores and 494 CPU minutes), which ended SIGNOFF PASS for both configurations.
+The full table with every row and its tag is doc/datasheet.md, generated from
+that run; its switch_ron curves come from `signoff sim` runs on a clone of
+4abe66b, whose circuits and switch_ron bench are those of 4fcad2f.
 
 | Row | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
-| Sampled THD | <= -76 dB | -123.6 dB | -123.6 dB | -112.6 dB | extracted sampler |
-| Sampled THD, 10 mismatch samples at tt (sim) | <= -76 dB | -127.9 dB to -112.7 dB | | | extracted sampler |
+| Sampled THD | <= -76 dB | -126.8 dB | -125.8 dB | -114.3 dB | extracted sampler |
+| Sampled THD, 10 mismatch samples at tt | <= -76 dB | -126.0 dB to -117.9 dB |  |  | extracted sampler |
 | OTA DC gain, worst configuration | >= 50 dB | 54.6 dB | 54.2 dB | 52.5 dB | schematic OTA, extracted sampler |
-| OTA phase margin, worst configuration (sim) | >= 60 deg | 73.0 deg | 68.0 deg | 73.1 deg | schematic OTA, extracted sampler |
-| CMFB loop phase margin, worst configuration (sim) | >= 45 deg | 65.5 deg | 66.5 deg | 65.0 deg | schematic OTA, extracted sampler |
+| OTA phase margin, worst configuration | >= 60 deg | 73.0 deg | 67.9 deg | 73.0 deg | schematic OTA, extracted sampler |
+| CMFB loop phase margin, worst configuration | >= 45 deg | 65.5 deg | 66.5 deg | 65.0 deg | schematic OTA, extracted sampler |
 | Output common mode 5 us after enable | <= 20 mV | 3.4 mV | 1.5 mV | 3.0 mV | schematic |
-| Bias start-up to 2 % | <= 2 us | 0.12 us | 0.16 us | 0.14 us | schematic |
-| Bitstream mean error, dc = -0.5, 0, +0.5 | <= 0.02 | 0.0156, 0, 0 | 0.0156, 0.0078, 0 | 0.0078, 0, 0 | extracted sampler |
-| Analog power | <= 0.8 mW | 0.367 mW | | | extracted sampler |
-| SNDR at -6 dBFS, worst of five tones (ss: sim) | >= 70 dB | 71.8 dB | see doc/datasheet.md | 71.2 dB | model |
-| Model against transistor means | <= 0.015 | 0.0078 | 0.0078 | 0.0078 | model, extracted sampler |
-| Controller self-checking testbench | 0 failures | 0 | | | RTL |
-| Controller outputs unknown after reset | 0 | 0 | | | RTL |
-| Controller setup slack, slow and fast, 5 % derate | >= 0 ns | 199.15 ns, 199.66 ns | | | routed layout |
-| Controller hold slack, slow and fast, 5 % derate | >= 0 ns | 0.273 ns, 0.115 ns | | | routed layout |
-| Controller routing and antenna violations | 0 | 0 | | | routed layout |
-| Resonator gain g (project row) | 1.43e-3 to 1.93e-3 | 1.679e-3 | 1.665e-3 | 1.691e-3 | extracted sampler |
-| Controller in the loop: en, rst, dvalid edges and register reads (project rows) | 3, 16, 2 and 0 | 3, 16, 2, 0 | | | schematic, controller in d_cosim |
-| p1d delay, -40 C and 85 C, 1.08 V and 1.32 V (project row) | 2 ns to 4 ns | 2.62 to 3.05 ns | 2.86 to 3.60 ns | 2.33 to 2.60 ns | schematic |
-| Non-overlap, same points (project row) | 1.5 ns to 12 ns, 3 ns to 8 ns at tt | 4.48 to 5.12 ns | 5.42 to 6.74 ns | 3.61 to 4.01 ns | schematic |
-| Shortest phase, same points (project row) | >= 185 ns | 191.5 ns | 189.3 ns | 193.2 ns | schematic |
-| Reset release cycles, rst 0.3 ns, 5 ns, 550 ns after clk rises (project rows) | exactly 1 | 1 | 1 | 1 | schematic |
-| ib_smp compliance margin (project row) | >= 0.1 V | 0.225 V | 0.178 V | 0.267 V | schematic |
+| Bias start-up to 2 % | <= 2 us | 0.12 us | 0.15 us | 0.14 us | schematic |
+| Bitstream mean error, dc = -0.5, 0, +0.5 | <= 0.02 | 0.007812, 0, 0.007812 | 0, 0, 0.007812 | 0.007812, 0, 0.007812 | extracted sampler |
+| Analog power | <= 0.8 mW | 0.366 mW |  |  | extracted sampler |
+| SNDR at -6 dBFS, worst of five tones | >= 70 dB | 71.5 dB | 71.8 dB | 71.4 dB | model |
+| Model against transistor means, dc = -0.5, 0, +0.5 | <= 0.015 | 0.007812, 0, 0 | 0.007812, 0, 0 | 0, 0, 0 | model, extracted sampler |
+| Controller self-checking testbench | 0 failures | 0 |  |  | RTL |
+| Controller outputs unknown after reset | 0 | 0 |  |  | RTL |
+| Controller setup slack, slow and fast, 5 % derate | >= 0 ns | 99.29 ns, 99.70 ns |  |  | routed layout |
+| Controller hold slack, slow and fast, 5 % derate | >= 0 ns | 0.292 ns, 0.124 ns |  |  | routed layout |
+| Controller routing and antenna violations | 0 | 0 |  |  | routed layout |
+| Resonator gain g (project row) | 1.43e-3 to 1.93e-3 | 1.679e-3 | 1.665e-3 | 1.694e-3 | extracted sampler |
+| Controller in the loop: en, rst, dvalid edges and register reads (project rows) | 3, 16, 2 and 0 | 3, 16, 2, 0 | 3, 16, 2, 0 | 3, 16, 2, 0 | extracted sampler, controller in d_cosim |
+| dout edge to clk rising edge, least over the 256 reads (project row) | >= 100 ns | 198.5 ns | 196.0 ns | 199.0 ns | extracted sampler |
+| p1d delay, -40 C and 85 C, 1.08 V and 1.32 V (project row) | 2 ns to 4 ns | 2.63 to 3.17 ns | 2.92 to 3.66 ns | 2.41 to 2.73 ns | schematic |
+| Non-overlap, same points (project row) | 1.5 ns to 12 ns, 3 ns to 8 ns at tt | 3.68 to 6.52 ns | 4.44 to 8.42 ns | 2.98 to 5.08 ns | schematic |
+| Shortest phase, same points (project row) | >= 185 ns | 190.4 ns | 188.0 ns | 192.2 ns | schematic |
+| Reset release cycles, rst 0.3 ns, 350 ns, 395 ns after clk rises (project rows) | exactly 1 | 1 | 1 | 1 | schematic |
+| Preset release after p1 rises, same points as p1d (project row) | >= 0 ns | 0.46 ns | 0.57 ns | 0.35 ns | schematic |
+| ib_smp compliance margin (project row) | >= 0.1 V | 0.225 V | 0.177 V | 0.267 V | schematic |
 
 The planted faults were all caught in that run: fault_model_circuit (Cg
 sampled across x2, doubled g) by resonator_g, fault_logic (reset count one
@@ -146,13 +144,13 @@ rows of their own. Noise figures are estimates from .noise.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Doubler output at the sampling instants, lowest | 2.10 V | 1.90 V | 2.24 V | switch |
-| Doubler output 8 cycles after en | 2.07 V | 1.88 V | 2.20 V | switch |
-| Switch on-resistance 130 ns into p1 at vcm + 0.15 V | 1.74 kohm | 2.56 kohm | 1.48 kohm | switch |
+| Doubler output at the sampling instants, lowest | 2.10 V | 1.91 V | 2.24 V | switch |
+| Doubler output 8 cycles after en | 2.07 V | 1.88 V | 2.21 V | switch |
+| Switch on-resistance 130 ns into p1 at vcm + 0.15 V | 1.75 kohm | 2.13 kohm | 1.47 kohm | switch |
 | Sampled THD at 16 held inputs, for slow tones | -110.8 dB | | | switch_static (schematic sampler) |
 | OTA slew rate, differential | | 40.9 V/us | | ota_settle |
 | OTA white noise, input-referred, estimate | 11.3 nV/rtHz | 10.1 nV/rtHz | 12.0 nV/rtHz | ota_noise (before the bias change) |
-| Analog power at dc = 0 | | 0.269 mW | 0.540 mW | modulator |
+| Analog power at dc = 0 | | 0.268 mW | 0.539 mW | modulator |
 
 The crossings of the supply, temperature and passive ranges are in
 doc/crossings.rst, the offsets in doc/offsets.rst, the layout picture in
@@ -187,7 +185,12 @@ signoff/pending.
 CI runs `.ci/run` (also `make ci`). It installs the Debian packages, runs the
 test command `make test`, draws the sampler (`make layout`), then runs
 `signoff run` on every configuration in signoff/ and prints signoff/pending.
-It fails on a failed test or on SIGNOFF FAIL.
+It fails on a failed test or on SIGNOFF FAIL. The clean-clone `.ci/run` of
+4fcad2f with an empty HOME took 5467 s (91 minutes) of wall time and
+494 CPU minutes (user plus system time of the script and its children,
+from `time` around it) on 8 cores, against the aim of 30 minutes and 200 CPU
+minutes (ci_time in signoff/pending). Two simulations for the datasheet
+shared the cores during its first 15 minutes.
 
 ## 4 Make targets
 

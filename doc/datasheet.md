@@ -74,49 +74,51 @@ Every result is taken at the corners below.
 
 ### 4.1 Modulator
 
-The table below holds every row of signoff/levelgate.toml with its worst value over corners, conditions and samples, from the clean-clone .ci/run of commit 1db36bd, which ended SIGNOFF FAIL because three runs found no operating point. Model rows are tagged model, and circuit rows by the sampler netlist that their bench simulated. Stretch rows gate nothing.
+The table below holds every row of signoff/levelgate.toml with its worst value over corners, conditions and samples, from the clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml. Model rows are tagged model, and circuit rows by the sampler netlist that their bench simulated. Stretch rows gate nothing.
 
 | Row | Description | Limit | Worst | Where | Tag | Run | Status |
 |---|---|---|---|---|---|---|---|
-| thd | sampled THD of the compensated switch pair into Cs1, 0.6 Vpp differential at 19.53 kHz, 128 coherent samples | <= -76 dB | -112.6 dB | ff | extracted | switch bench, 3 values | met |
-| thd_mismatch | sampled THD as above, every fixed-seed mismatch sample | <= -76 dB |  |  |  |  | no figure |
-| thd_stretch | sampled THD, stretch | <= -82 dB | -112.6 dB | ff | extracted | switch bench, 3 values | met (stretch) |
+| thd | sampled THD of the compensated switch pair into Cs1, 0.6 Vpp differential at 19.53 kHz, 128 coherent samples | <= -76 dB | -114.7 dB | ff | extracted | switch bench, 3 values | met |
+| thd_mismatch | sampled THD as above, every fixed-seed mismatch sample | <= -76 dB | -117.9 dB | tt sample 3 | extracted | switch bench, 10 values | met |
+| thd_stretch | sampled THD, stretch | <= -82 dB | -114.7 dB | ff | extracted | switch bench, 3 values | met (stretch) |
 | ota_gain | OTA DC gain on its integrator load | >= 50 dB | 52.52 dB | ff | extracted | ota_ac bench, 18 values | met |
-| ota_phase_margin | differential loop phase margin on the integrator load, each phase | >= 60 deg |  |  |  |  | no figure |
-| ota_cm_phase_margin | common-mode feedback loop phase margin on the integrator load | >= 45 deg |  |  |  |  | no figure |
-| ota_cm_settling | OTA output common mode against vcm, 5 us after enable | <= 20 mV | 3.392 mV | tt | extracted | ota_cm bench, 6 values | met |
-| bias_startup | enable to reference current within 2 % of its settled value | <= 2 us | 0.1623 us | ss | schematic | bias bench, 3 values | met |
-| mean_error_tt | bitstream mean against the DC input over 256 cycles | <= 0.02 | 0.01562 | tt dc=-0.5 | extracted | modulator bench, 3 values | met |
-| mean_error | bitstream mean against the DC input over 256 cycles, every corner | <= 0.02 | 0.01562 | tt dc=-0.5 | extracted | modulator bench, 9 values | met |
-| power | analog power from vdd over the 256 measured cycles | <= 0.8 mW | 0.3673 mW | tt dc=0.0 | extracted | modulator bench, 3 values | met |
-| sndr | SNDR in 20 kHz at -6 dBFS, model fitted to this corner's block results | >= 70 dB |  |  |  |  | no figure |
-| sndr_stretch | SNDR, stretch | >= 74 dB |  |  |  |  | no figure |
-| model_agreement | model against transistor bitstream means at the three DC inputs | <= 0.015 | 0.007812 | tt | model | agreement bench, 3 values | met |
+| ota_phase_margin | differential loop phase margin on the integrator load, each phase | >= 60 deg | 67.92 deg | ss | extracted | ota_stb bench, 12 values | met |
+| ota_cm_phase_margin | common-mode feedback loop phase margin on the integrator load | >= 45 deg | 65 deg | ff | extracted | ota_stb bench, 12 values | met |
+| ota_cm_settling | OTA output common mode against vcm, 5 us after enable | <= 20 mV | 3.404 mV | tt | extracted | ota_cm bench, 6 values | met |
+| bias_startup | enable to reference current within 2 % of its settled value | <= 2 us | 0.1545 us | ss | schematic | bias bench, 3 values | met |
+| mean_error_tt | bitstream mean against the DC input over 256 cycles | <= 0.02 | 0.007812 | tt dc=-0.5 | extracted | modulator bench, 3 values | met |
+| mean_error | bitstream mean against the DC input over 256 cycles, every corner | <= 0.02 | 0.007812 | tt dc=-0.5 | extracted | modulator bench, 9 values | met |
+| power | analog power from vdd over the 256 measured cycles | <= 0.8 mW | 0.3664 mW | tt dc=-0.5 | extracted | modulator bench, 3 values | met |
+| sndr | SNDR in 20 kHz at -6 dBFS, model fitted to this corner's block results | >= 70 dB | 71.38 dB | ff | model | model bench, 3 values | met |
+| sndr_stretch | SNDR, stretch | >= 74 dB | 71.38 dB | ff | model | model bench, 3 values | missed (stretch) |
+| model_agreement | model against the transistor bitstream mean of the same modulator run, at each DC input | <= 0.015 | 0.007812 | tt dc=-0.5 | model | modulator bench, 9 values | met |
 | logic_bench | failed checks of the self-checking bench around the modulator model | <= 0 | 0 | tt | RTL | logic bench, 1 value | met |
 | logic_reset | outputs unknown after reset in Icarus | <= 0 | 0 | tt | RTL | logic bench, 1 value | met |
-| flow_setup_slack | worst setup slack, slow and fast corners | >= 0 ns | 199.2 ns | tt | routed layout | flow bench, 2 values | met |
-| flow_hold_slack | worst hold slack, slow and fast corners | >= 0 ns | 0.1153 ns | tt | routed layout | flow bench, 2 values | met |
+| flow_setup_slack | worst setup slack, slow and fast corners | >= 0 ns | 99.29 ns | tt | routed layout | flow bench, 2 values | met |
+| flow_hold_slack | worst hold slack, slow and fast corners | >= 0 ns | 0.1237 ns | tt | routed layout | flow bench, 2 values | met |
 | flow_violations | routing, DRC and antenna violations after the stock flow | <= 0 | 0 | tt | routed layout | flow bench, 1 value | met |
 | resonator_g | signed resonator gain of integrator 1 in thousandths, from a forced x2 | 1.43 to 1.93 | 1.665 | ss | extracted | resonator bench, 3 values | met |
-| controller_en_cycles | clk rising edges from the enable request to en rising, controller in d_cosim | = 3 | 3 | tt | extracted | modulator_ctrl bench, 1 value | met |
-| controller_rst_cycles | clk rising edges from en rising to rst falling at the modulator | = 16 | 16 | tt | extracted | modulator_ctrl bench, 1 value | met |
-| controller_dvalid_cycles | clk rising edges from rst falling to dvalid rising | = 2 | 2 | tt | extracted | modulator_ctrl bench, 1 value | met |
-| controller_register | reads of the registered dout that differ from the modulator's bit, 32 cycles | <= 0 | 0 | tt | extracted | modulator_ctrl bench, 1 value | met |
-| clock_p1d_delay | p1 falling to p1d falling, every corner at -40 C and 85 C, 1.08 V and 1.32 V | 2 to 4 ns | 2.329 ns | ff temp=85 vdd=1.32 | schematic | clockgen bench, 12 values | met |
-| clock_nonoverlap | smaller of the two non-overlaps, every corner at both temperatures and supplies | 1.5 to 12 ns | 3.609 ns | ff temp=-40 vdd=1.32 | schematic | clockgen bench, 12 values | met |
-| clock_nonoverlap_typical | smaller of the two non-overlaps at typical | 3 to 8 ns | 4.656 ns | tt | schematic | clockgen bench, 1 value | met |
-| clock_phase_high | shortest high time of p1, p1d, p2 and p2d, every corner at both temperatures and supplies | >= 185 ns | 189.3 ns | ss temp=-40 vdd=1.08 | schematic | clockgen bench, 12 values | met |
+| dout_margin | least time from a dout edge to a clk rising edge over the 256 reads | >= 100 ns | 196 ns | ss dc=-0.5 | extracted | modulator bench, 9 values | met |
+| controller_en_cycles | clk falling edges from the enable request to en rising, controller in d_cosim | = 3 | 3 | tt | extracted | modulator_ctrl bench, 3 values | met |
+| controller_rst_cycles | clk falling edges from en rising to rst falling at the modulator | = 16 | 16 | tt | extracted | modulator_ctrl bench, 3 values | met |
+| controller_dvalid_cycles | clk rising edges from rst falling to dvalid rising | = 2 | 2 | tt | extracted | modulator_ctrl bench, 3 values | met |
+| controller_register | reads of dout half a period after each of the 32 rising edges after the release that differ from the modulator's bit at that edge | <= 0 | 0 | tt | extracted | modulator_ctrl bench, 3 values | met |
+| clock_p1d_delay | p1 falling to p1d falling, every corner at -40 C and 85 C, 1.08 V and 1.32 V | 2 to 4 ns | 3.659 ns | ss temp=-40 vdd=1.08 | schematic | clockgen bench, 12 values | met |
+| clock_nonoverlap | smaller of the two non-overlaps, every corner at both temperatures and supplies | 1.5 to 12 ns | 2.977 ns | ff temp=-40 vdd=1.32 | schematic | clockgen bench, 12 values | met |
+| clock_nonoverlap_typical | smaller of the two non-overlaps at typical | 3 to 8 ns | 4.969 ns | tt | schematic | clockgen bench, 1 value | met |
+| clock_phase_high | shortest high time of p1, p1d, p2 and p2d, every corner at both temperatures and supplies | >= 185 ns | 188 ns | ss temp=85 vdd=1.08 | schematic | clockgen bench, 12 values | met |
 | reset_release_integrators | clk rising edges from rst falling to rsti falling | = 1 | 1 | tt rst_delay=0.3 | schematic | clockgen bench, 9 values | met |
 | reset_release_comparator | clk rising edges from rsti falling to rstc falling | = 1 | 1 | tt rst_delay=0.3 | schematic | clockgen bench, 9 values | met |
-| bias_ib_smp_compliance | ib_smp port voltage above the level where its current falls 2 %, every corner at both temperatures and supplies | >= 0.1 V | 0.1775 V | ss temp=-40 vdd=1.08 | schematic | bias bench, 12 values | met |
+| reset_release_after_p1 | p1 rising to rstc falling in the release cycle, every corner at both temperatures and supplies | >= 0 ns | 0.352 ns | ff temp=85 vdd=1.32 | schematic | clockgen bench, 12 values | met |
+| bias_ib_smp_compliance | ib_smp port voltage above the level where its current falls 2 %, every corner at both temperatures and supplies | >= 0.1 V | 0.1774 V | ss temp=-40 vdd=1.08 | schematic | bias bench, 12 values | met |
 
 ### 4.2 Drawn sampler
 
-The drawn sampler has its own configuration, signoff/levelgate_sampler.toml, whose row is listed below from the clean-clone .ci/run of commit 1db36bd, SIGNOFF PASS.
+The drawn sampler has its own configuration, signoff/levelgate_sampler.toml, whose row is listed below from the clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate_sampler.toml.
 
 | Row | Description | Limit | Worst | Where | Tag | Run | Status |
 |---|---|---|---|---|---|---|---|
-| thd_extracted | sampled THD of the drawn and extracted compensated switch pair into Cs1, 0.6 Vpp differential at 19.53 kHz, 128 coherent samples | <= -76 dB | -112.9 dB | ff | extracted | switch bench, 3 values | met |
+| thd_extracted | sampled THD of the drawn and extracted compensated switch pair into Cs1, 0.6 Vpp differential at 19.53 kHz, 128 coherent samples | <= -76 dB | -114.3 dB | ff | extracted | switch bench, 3 values | met |
 
 ## 5 Model
 
@@ -124,23 +126,23 @@ The behavioural model takes its parameters at each corner from the block benches
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Resonator g | 0.001679 | 0.001665 | 0.001691 |
+| Resonator g | 0.001679 | 0.001665 | 0.001694 |
 | OTA1 DC gain (dB) | 54.6 | 54.2 | 52.5 |
 | OTA1 white noise, input referred, estimate (nV/rtHz) | 11.0 | 9.8 | 11.7 |
 | OTA1 flicker noise in band, estimate (uV rms) | 15.4 | 13.7 | 17.4 |
-| Comparator offset (mV) | -0.12 | -0.12 | -0.88 |
+| Comparator offset (mV) | 0.12 | -0.12 | 0.12 |
 
 The parameter files were read from the runs below.
 
 - model at tt: model bench at tt (build/signoff/levelgate/spec/model/tt/params.json)
-- model at ss: model bench at ss (build/sim_after_fix/spec/model/ss/params.json)
+- model at ss: model bench at ss (build/signoff/levelgate/spec/model/ss/params.json)
 - model at ff: model bench at ff (build/signoff/levelgate/spec/model/ff/params.json)
 
 ## 6 Curves
 
 ### 6.1 Output spectrum
 
-Figure 1 shows the model's output spectrum at -6 dBFS at ff, the corner with the lowest SNDR row, for the tone of the model bench that gives the lowest SNDR (12989 Hz, 71.2 dB over 131072 points with a Hann window). The shaded span is the 20 kHz band. The noise in it is an estimate.
+Figure 1 shows the model's output spectrum at -6 dBFS at ff, the corner with the lowest SNDR row, for the tone of the model bench that gives the lowest SNDR (1011 Hz, 71.4 dB over 131072 points with a Hann window). The shaded span is the 20 kHz band. The noise in it is an estimate.
 
 ![Figure 1: model output spectrum at -6 dBFS, ff, model, model bench at ff (build/signoff/levelgate/spec/model/ff/params.json)](levelgate_spectrum.png)
 
@@ -152,9 +154,9 @@ Figure 2 shows the model's SNDR in 20 kHz against the input level at a 1000 Hz t
 
 | Corner | Peak SNDR (dB) | At (dBFS) | At -6 dBFS (dB) | Tag |
 |---|---|---|---|---|
-| tt | 72.3 | -4 | 71.9 | model |
-| ss | 72.8 | -4 | 72.2 | model |
-| ff | 71.7 | -4 | 71.3 | model |
+| tt | 71.7 | -4 | 71.5 | model |
+| ss | 72.3 | -4 | 71.8 | model |
+| ff | 72.2 | -4 | 71.4 | model |
 
 ![Figure 2: model SNDR against input level at tt, ss and ff](levelgate_sndr.png)
 
@@ -166,12 +168,12 @@ The switch_ron bench drives nine levels from vcm - 0.3 V to vcm + 0.3 V on each 
 
 | Corner | Tag | RON min (kohm) | RON max (kohm) | Plain min (kohm) | Plain max (kohm) | Run |
 |---|---|---|---|---|---|---|
-| tt | schematic | 1.638 | 1.787 | 0.215 | 61.8 | signoff sim switch_ron --corner tt --schematic |
-| ss | schematic | 1.780 | 1.945 | 0.176 | 54.2 | signoff sim switch_ron --corner ss --schematic |
-| ff | schematic | 1.386 | 1.497 | 0.252 | 61.2 | signoff sim switch_ron --corner ff --schematic |
-| tt | extracted | 1.640 | 1.790 | 0.215 | 61.8 | signoff sim switch_ron --corner tt |
-| ss | extracted | 1.783 | 1.948 | 0.176 | 54.2 | signoff sim switch_ron --corner ss |
-| ff | extracted | 1.388 | 1.500 | 0.252 | 61.1 | signoff sim switch_ron --corner ff |
+| tt | schematic | 1.639 | 1.788 | 0.215 | 62.0 | signoff sim switch_ron --corner tt --schematic |
+| ss | schematic | 1.781 | 1.946 | 0.176 | 54.0 | signoff sim switch_ron --corner ss --schematic |
+| ff | schematic | 1.387 | 1.497 | 0.252 | 61.3 | signoff sim switch_ron --corner ff --schematic |
+| tt | extracted | 1.641 | 1.791 | 0.215 | 61.9 | signoff sim switch_ron --corner tt |
+| ss | extracted | 1.784 | 1.949 | 0.176 | 54.1 | signoff sim switch_ron --corner ss |
+| ff | extracted | 1.389 | 1.500 | 0.252 | 61.3 | signoff sim switch_ron --corner ff |
 
 ![Figure 3: RON of the compensated and plain switches](levelgate_ron.png)
 
@@ -183,23 +185,23 @@ Figure 4 shows the sampled THD of the thd row at each corner and of the thd_mism
 
 | Point | THD (dB) | Tag | Run |
 |---|---|---|---|
-| tt | -124.1 | extracted | signoff sim of the switch bench at tt, ss and ff with 10 samples, after the rshunt change |
-| ss | -122.3 | extracted | signoff sim of the switch bench at tt, ss and ff with 10 samples, after the rshunt change |
-| ff | -113.4 | extracted | signoff sim of the switch bench at tt, ss and ff with 10 samples, after the rshunt change |
-| s1 | -125.6 | extracted | signoff sim of the switch bench at tt, ss and ff with 10 samples, after the rshunt change |
-| s2 | -112.7 | extracted | signoff sim of the switch bench at tt, ss and ff with 10 samples, after the rshunt change |
-| s3 | -125.4 | extracted | signoff sim of the switch bench at tt, ss and ff with 10 samples, after the rshunt change |
-| s4 | -127.9 | extracted | signoff sim of the switch bench at tt, ss and ff with 10 samples, after the rshunt change |
-| s5 | -121.0 | extracted | signoff sim of the switch bench at tt, ss and ff with 10 samples, after the rshunt change |
-| s6 | -117.9 | extracted | signoff sim of the switch bench at tt, ss and ff with 10 samples, after the rshunt change |
-| s7 | -116.1 | extracted | signoff sim of the switch bench at tt, ss and ff with 10 samples, after the rshunt change |
-| s8 | -114.8 | extracted | signoff sim of the switch bench at tt, ss and ff with 10 samples, after the rshunt change |
-| s9 | -114.7 | extracted | signoff sim of the switch bench at tt, ss and ff with 10 samples, after the rshunt change |
-| s10 | -121.0 | extracted | signoff sim of the switch bench at tt, ss and ff with 10 samples, after the rshunt change |
+| tt | -125.6 | extracted | clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml |
+| ss | -123.4 | extracted | clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml |
+| ff | -114.7 | extracted | clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml |
+| s1 | -126.0 | extracted | clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml |
+| s2 | -123.3 | extracted | clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml |
+| s3 | -117.9 | extracted | clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml |
+| s4 | -123.7 | extracted | clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml |
+| s5 | -125.1 | extracted | clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml |
+| s6 | -119.2 | extracted | clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml |
+| s7 | -124.8 | extracted | clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml |
+| s8 | -122.1 | extracted | clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml |
+| s9 | -123.9 | extracted | clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml |
+| s10 | -120.5 | extracted | clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml |
 
 ![Figure 4: sampled THD per corner and per mismatch sample](levelgate_thd.png)
 
-Figure 4: sampled THD (extracted, signoff sim of the switch bench at tt, ss and ff with 10 samples, after the rshunt change).
+Figure 4: sampled THD (extracted, clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml).
 
 ## 7 Layout and area
 
@@ -208,9 +210,9 @@ The sampler is drawn in Magic from the kit's generators and the controller goes 
 | Block | Area (um2) | Tag | Run |
 |---|---|---|---|
 | levelgate_sampler, drawn | 39,689 | layout | build/signoff/levelgate_sampler/report.json |
-| levelgate_ctrl, routed die | 11,726 | layout | build/signoff/levelgate/spec/flow/tt/flow/logs/ihp-sg13g2/levelgate_ctrl/base/6_report.json |
-| levelgate_ctrl, core | 5,240 | layout | build/signoff/levelgate/spec/flow/tt/flow/logs/ihp-sg13g2/levelgate_ctrl/base/6_report.json |
-| levelgate_ctrl, standard cells | 1,506 | layout | build/signoff/levelgate/spec/flow/tt/flow/logs/ihp-sg13g2/levelgate_ctrl/base/6_report.json |
+| levelgate_ctrl, routed die | 12,269 | layout | build/signoff/levelgate/spec/flow/tt/flow/logs/ihp-sg13g2/levelgate_ctrl/base/6_report.json |
+| levelgate_ctrl, core | 5,412 | layout | build/signoff/levelgate/spec/flow/tt/flow/logs/ihp-sg13g2/levelgate_ctrl/base/6_report.json |
+| levelgate_ctrl, standard cells | 1,600 | layout | build/signoff/levelgate/spec/flow/tt/flow/logs/ihp-sg13g2/levelgate_ctrl/base/6_report.json |
 
 The other blocks are schematic and have no drawn area.
 
@@ -228,30 +230,40 @@ The items below stand in signoff/pending, as written there.
 
 | Item | Reason |
 |---|---|
-| datasheet | make datasheet and its curves are not built yet |
-| soa_modulator | the modulator at ss and ff, dc = +0.5, with SWSOA = 1 on the extracted sampler was started and stopped unfinished after about 21 CPU minutes to leave the machine to CI; the switch bench at ss and ff with a full-scale input shows only hv drain-bulk warnings (design note 2.9) |
+| datasheet | doc/datasheet.md still holds the figures of the clean-clone CI run of 1db36bd and the signoff sim runs named in it; it is generated again from the clean-clone CI run of the final commit |
+| soa_modulator | the modulator at ss and ff, dc = +0.5, with SWSOA = 1 on the extracted sampler was started once and stopped unfinished after about 21 CPU minutes; the switch bench at ss and ff with a full-scale input shows only hv drain-bulk warnings (design note 2.9); not rerun since |
 | ota_gain_target | OTA DC gain at mid-swing 59.6 dB at tt, 58.4 dB at ss and 59.8 dB at ff against the 60 dB design target (row 50 dB met, worst configuration 55.6, 55.0 and 54.0 dB in ota_ac on the real loads), after three attempts |
-| ota_flicker | OTA1 flicker noise integrates to about 16 uV over the 20 kHz band at tt (14 uV to 18 uV over corners, estimate from ota_noise) against the 5 uV of the noise budget; a larger input pair and longer folded sources are not yet tried |
-| sampler_output_capacitor | the doubler output capacitor is 10 pF, not the planned 15 pF, because 15 pF reached only 91 % in 8 cycles at ss; extracted, the output at the sampling instants is 1.876 V at ss against the 1.9 V of the plan (1.6 V needed) |
-| sampler_gate_settling | the drawn switch gate carries 23 fF of wiring and settles in about 100 ns at ss against 41 ns on the schematic and the plan's 30 ns; the switch bench's ron_kohm 130 ns into p1 (2.48 kohm at ss extracted) still reads the gate's settling tail, while switch_ron with a baseline from the cycle before gives 1.79 kohm to 1.96 kohm at ss extracted over vcm +- 0.3 V, within the plan's 2 kohm, and the sampled THD stays at -123 dB |
-| clockgen_rppd | the clock generator times its non-overlap and delayed phases with rppd, which the specification's list of passives (cap_cmim and rsil) does not name; rsil and transistor delays spread 2.5 to 3 times over the crossings and left the 2 ns to 4 ns p1d window |
-| comparator_offset_samples | 3 of the 10 fixed-seed offset samples of the comparator stop with a timestep too small at p1 rising and give no figure; the 7 others give a mean of -1.6 mV and a sigma of 2.5 mV |
-| crossings_convergence | at the crossings (doc/crossings.rst) the switch and resonator benches at ss and ff with -40 C and 1.32 V find no initial operating point, the resonator at ff with 85 C and 1.08 V stops with a timestep too small at 4.1 us, and the modulator at ff with -40 C and 1.32 V finds no initial operating point; none of these is mended yet |
-| op_fallback | the initial operating point of the switch bench and of ota_noise at ss converges only by ngspice's transient fallback; the held points of ota_ac, ota_stb and ota_noise now converge at every corner and print the held and settled node voltages; the switch, switch_static, resonator and ota_ac benches need rshunt = 1e10 to find their initial operating point with the static reset flip-flops, a bench setting that stands in for a circuit cause not yet found, and the whole of CI has not been run since it was added |
-| modulator_cpu | the modulator bench needs reltol 1e-4: at the default it stalls with a timestep too small at a p1 edge, and itl4 = 100, trtol = 70 and trtol = 35 stall as well (design notes 1.4 and 5.3); a run takes 25.7 CPU minutes at tt with the merged extraction (1,543 s, 226,000 timepoints) against the 8-minute aim |
-| model_cpu | the model bench runs the block decks ota_ac, ota_settle, ota_noise, resonator, comparator, switch and switch_static at its corner and took 17.5 CPU minutes a corner (3,153 s for tt, ss and ff, before the fingers were merged) against the 5-minute aim; the agreement bench took 81 CPU minutes a corner at ss and ff, three modulator runs and the DC fit |
-| controller_in_modulator_bench | the 256-cycle modulator and agreement benches drive en and rst from sources and read the modulator's dout, because any XSPICE event source (d_cosim, or an adc_bridge or d_osc alone) raises the timepoints of the whole circuit from 615 to 1,035 a cycle (design note 5.4), about 43 CPU minutes a run, which with the agreement runs would take CI past its 120 minutes; the controller runs the modulator through d_cosim for 32 cycles in modulator_ctrl instead |
-| dout_first_bit_hold | the modulator's dout takes its first free decision 1.3 ns after the clk rising edge that releases the comparator preset (tt), so the controller's register on that edge samples it with 1.3 ns of hold margin; the simulated register takes the preset, a real one with clock skew may not |
-| ci_time | not measured on the final configuration yet; the clean-clone CI of the previous configuration took 91 minutes against the 30-minute aim |
+| ota_flicker | OTA1 flicker noise integrates to about 15 uV over the 20 kHz band at tt (flicker_band_uv 15.38 in the model bench at tt) against the 5 uV of the noise budget (finding D6); the sizing pass of the input pair and folded sources is not made yet |
+| sampler_output_capacitor | the doubler output capacitor is 10 pF, not the planned 15 pF, because 15 pF reached only 91 % in 8 cycles at ss; extracted, the output at the sampling instants is about 1.90 V at ss against the 1.9 V of the plan (1.6 V needed) |
+| sampler_gate_settling | the drawn switch gate carries 23 fF of wiring and settles in about 100 ns at ss against 41 ns on the schematic and the plan's 30 ns; the switch bench's ron_kohm 130 ns into p1 (2.13 kohm at ss extracted) still reads the gate's settling tail, while switch_ron with a baseline from the cycle before gives 1.79 kohm to 1.96 kohm at ss extracted over vcm +- 0.3 V |
+| clockgen_rppd | the delayed phases p1d and p2d are still timed with rppd, which the specification's list of passives (cap_cmim and rsil) does not name; three rsil delays missed the 2 ns to 4 ns window between ss 85 C 1.08 V and ff -40 C 1.32 V (4.36 and 1.73 ns, 4.10 and 2.08 ns, 1.82 ns and a stall), design note 4.7; the non-overlap no longer uses rppd |
+| comparator_offset_samples | make offsets (10 fixed-seed offset samples of the comparator and OTAs at tt) has not been rerun since the clock generator and the comparator bench changed; its last run left 3 of the 10 comparator samples without a figure (timestep too small at p1 rising) |
+| crossings_convergence | the switch and resonator benches at ss -40 C 1.32 V, ff -40 C 1.32 V and ff 85 C 1.08 V, which found no operating point or stalled before, now run (thd -122.4, -123.9 and -117.9 dB, g 1.670e-3, 1.685e-3 and 1.691e-3, signoff sim of crossings/levelgate_crossings.toml); the modulator bench at ff -40 C 1.32 V, dc = 0, with the power-up and reltol = 1e-4 stopped at 72.5 us with a timestep too small (2.5e-20 s, node vcm) on the first step of a clk rising edge, as it stopped at 76.5 us with chgtol = 1e-16, a step that fails at any size and is not explained (design note 1.5); at ss -40 C 1.32 V, dc = 0, its transient ran through (mean 0, 0.344 mW, dout margin 198.6 ns, 767,059 iterations, read from its trace) but the comparator deck of its fit stopped at 608 ns with a timestep too small on xclk.clk_b, so the bench printed no figure; doc/crossings.rst still holds the table of the earlier clock generator |
+| op_fallback | the powered, disabled modulator has no well-posed operating point at ss: gmin stepping fails there in every bench that holds the clock generator, and the whole modulator at reltol = 1e-4 found none at all (design note 4.13), because the OTA interiors, the Cs1, Cs2, Cg and CMFB plates and the doubler nodes float while en is low; the modulator benches and ota_stb now power up from 0 V and the 10 pS shunt of the configurations stays, until the OTA and the networks are drawn with defined disabled levels and the doubler is precharged (findings E2 and E10) |
+| modulator_cpu | the modulator transient takes 701,018 to 727,029 Newton iterations at reltol = 1e-4 with a 20 ns step cap (signoff sim at tt, ss and ff, design note 1.5) against the 260,000 of the budget; about 400 of its 485 accepted timepoints a cycle fall in the 20 ns after the two clk edges; three recorded attempts at a cheaper step control that runs through (design note 1.5): the default reltol with a 20 ns cap stopped with a timestep too small within 9 us to 46 us (about 446,000 iterations had it run through), chgtol = 1e-15 stopped once in six runs (about 530,000 iterations), and chgtol = 1e-16 ran seven runs through at about 700,000 iterations but stopped once at ff, -40 C and 1.32 V at the start of a clk edge, a stop that is not explained |
+| model_cpu | the model bench took about 500,000 Newton iterations at tt (switch 241,900, switch_static 128,618, the other decks 128,402; signoff sim of the model bench at tt) against a third of its former 17.5 CPU minutes a corner |
+| switch_cpu | the switch bench takes about 230,000 Newton iterations at tt against half of its former 233,160; looser step control spoiled the THD of the mismatch samples or stalled (design note 5.7) |
+| ci_time | see the README for the CI time of the final commit, against the aim of 30 minutes on 8 cores and 200 CPU minutes; the modulator runs alone take some 200 CPU minutes |
+| switch_ron_reference_gate | the switch_ron bench holds the plain reference switch's gate with a behavioural track-and-hold (B and E sources) on the compensated gate's level; it is bench instrumentation on a reference device, not in or between the IP's blocks, and a transistor sample-and-hold has not been tried |
+| model_coefficients | the model's loop coefficients a1, b2 and a2 and the capacitors are constants, not measured at the corner, and no capacitor-ratio slip is planted (finding E4) |
+| settling_rows | no row holds ota_settle's settle_error and settle_error_stage2, and the model's settling step does not carry the kicked excursion (finding E5) |
+| fit_tests | no test reaches model/fit.py or model/blocks.py with canned logs, a repeated figure in a block log is taken last, and the comparator offset enters the model with the sign of the threshold (finding E7) |
+| bench_neighbours | the bias and comparator benches take vdbl from a source at 1.8 vdd, the comparator drives one inverter in place of the DAC drive and output driver, ota_settle drives its phases from pulse sources, and vdbl_min_v, decisions_ok, resolve_ns, kickback_mv and q_preset_ok have no row (finding E8) |
+| overload_clamp | nothing limits the compensated switch gate at an input past full scale (findings E1 and E9); no overload case, clamp or absolute maximum rating yet |
+| doubler_junctions | the doubler's hv PMOS junctions are forward biased at the first lifts after en (findings E2 and E10); no precharge or well switching and no junction row yet |
+| overload_recovery | no overload recovery case (finding E12) |
+| bottom_plates | Ci1, Ci2, the CMFB capacitors, Cs1, Cs2, Cdac2 and Cg have their bottom plates (MINUS) on the summing or CMFB side (findings E3 and E13) |
+| ota_drawn | the OTA is not drawn: signoff/levelgate_ota.limits.toml (extracted phase margin) is included by no configuration yet |
+| network1_drawn | the stage 1 network is not drawn: signoff/levelgate_network1.limits.toml (THD through the extracted network and sampler) is included by no configuration yet |
 
 ## 9 Sources
 
 The datasheet was generated from the runs below.
 
-- results of the modulator: clean-clone .ci/run of commit 1db36bd, which ended SIGNOFF FAIL because three runs found no operating point, build/signoff/levelgate/spec/values.csv
-- results of the drawn sampler: clean-clone .ci/run of commit 1db36bd, SIGNOFF PASS, build/signoff/levelgate_sampler/spec/values.csv
+- results of the modulator: clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate.toml, build/signoff/levelgate/spec/values.csv
+- results of the drawn sampler: clean-clone .ci/run of 4fcad2f, signoff run of signoff/levelgate_sampler.toml, build/signoff/levelgate_sampler/spec/values.csv
 - sampler area: build/signoff/levelgate_sampler/report.json
 - controller area: build/signoff/levelgate/spec/flow/tt/flow/logs/ihp-sg13g2/levelgate_ctrl/base/6_report.json
-- model parameters: model bench at tt (build/signoff/levelgate/spec/model/tt/params.json), model bench at ss (build/sim_after_fix/spec/model/ss/params.json), model bench at ff (build/signoff/levelgate/spec/model/ff/params.json)
+- model parameters: model bench at tt (build/signoff/levelgate/spec/model/tt/params.json), model bench at ss (build/signoff/levelgate/spec/model/ss/params.json), model bench at ff (build/signoff/levelgate/spec/model/ff/params.json)
 - switch on-resistance: switch_ron bench at tt, ss and ff, schematic and extracted, in build/datasheet
 - open items: signoff/pending

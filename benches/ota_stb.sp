@@ -186,9 +186,10 @@ vfo2   fo2  0    dc 0 ac 0
 * Start of the run
 * ---------------------------------------------------------------------------
 
-* The summing and CMFB nodes have no DC path, and some mismatch samples found
-* no operating point, or stalled on vcm at the first step, until they were
-* given a start. At ss the reference gates need one as well.
+* The summing, CMFB and bias nodes start at their running levels. Before the
+* power-up they gave the operating point a start; with it, the run without
+* them stopped with a timestep too small at 801 ns at ff (design note 4.13,
+* ota_stb_initial_conditions in signoff/pending).
 .ic v(xbias.ng)={0.5*vcm} v(xbias.pg)={vdd-0.5}
 .ic v(xota1.cmfb)={0.5*vcm} v(xota2.cmfb)={0.5*vcm} v(s1p)={vcm} v(s1n)={vcm}
 + v(s2p)={vcm} v(s2n)={vcm}
